@@ -1,0 +1,70 @@
+# ----------------------------------------------------------------------------
+# Makefile  build, benches and checks of rusty-splitter
+# ----------------------------------------------------------------------------
+
+SHELL      := /bin/bash
+PYTHON     ?= python3
+SIGNOFF    ?= signoff
+CONFIG     := signoff/rusty_splitter.toml
+CORNER     ?= tt
+XSCHEMRC   := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+
+LEAVES     := main_pair fb_amp bias_mirror rdac6 cal_filter strongarm
+NETLISTS   := $(LEAVES:%=build/netlists/%.spice) build/netlists/balun_core.spice
+BENCHES    := ac loop startup cal system noise comparator
+
+.PHONY: all netlists rtl deps check main signoff pending clean $(BENCHES)
+
+all: netlists rtl
+
+# ---------------------------------------------------------------- netlists
+
+netlists: $(NETLISTS)
+
+# xschem exits 1 without a netlist where HOME has no .xschem folder
+build/netlists/%.spice: xschem/%.sch xschem/%.sym
+	@mkdir -p build/netlists $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	  --tcl 'set top_is_subckt 1; set undo_type memory' \
+	  -o build/netlists -N $*.spice $<
+	@grep -qi '^\.subckt $* ' $@ || { echo "$@: no subckt $*" >&2; rm -f $@; exit 1; }
+
+build/netlists/balun_core.spice: spice/balun_core.spice build/netlists/main_pair.spice build/netlists/fb_amp.spice
+	cat $^ > $@
+
+# ---------------------------------------------------------------- logic
+
+rtl: build/rtl/sar_cal_cosim.vvp
+
+build/rtl/sar_cal_cosim.vvp: rtl/sar_cal_cosim.sv rtl/sar_cal.sv
+	@mkdir -p build/rtl
+	iverilog -g2012 -o $@ $^
+
+# ---------------------------------------------------------------- benches
+
+$(BENCHES): all
+	$(SIGNOFF) sim $(CONFIG) $@ --corner $(CORNER)
+
+main: all
+	$(SIGNOFF) sim $(CONFIG) system --corner tt
+
+# ---------------------------------------------------------------- checks
+
+deps:
+	@$(PYTHON) -c 'import numpy, scipy, matplotlib, pytest' 2>/dev/null || \
+	  $(PYTHON) -m pip install -q -r requirements.txt
+
+check: deps all
+	$(PYTHON) -m pytest -q tests
+
+signoff: all
+	@for config in signoff/*.toml; do \
+	  case $$config in *.limits.toml) continue;; esac; \
+	  $(SIGNOFF) run $$config || exit 1; \
+	done
+
+pending:
+	@cat signoff/pending
+
+clean:
+	rm -rf build

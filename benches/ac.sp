@@ -1,0 +1,73 @@
+rusty-splitter ac: gain, boost, bandwidth and phase of the calibrated core
+* ----------------------------------------------------------------------------
+* ac.sp  small-signal figures of the calibrated core
+* ----------------------------------------------------------------------------
+
+* ---------------------------------------------------------------- include
+.include $ROOT/benches/lib/conditions.inc
+.include $ROOT/benches/lib/static_drive.inc
+
+* ---------------------------------------------------------------- input
+Vsig    sig   0  dc {vcm} ac 1
+Rsig    sig   in      50
+Rsigh   sig   in_held 50
+
+* ---------------------------------------------------------------- bias and trim
+xbias   vdd 0 ibias vbn vbc vbp                                 bias_mirror
+xdac    vdd 0 vrefh vrefl d5 d4 d3 d2 d1 d0 vdac               rdac6
+
+* ---------------------------------------------------------------- closed loop
+xcore   vdd 0 in fb fb outp outn vdac vbn vbc vbp               balun_core
+xfilter outp outn fp fn 0                                       cal_filter
+xcmp    vdd 0 fp fn comp_clk decision                           strongarm
+Coutp   outp 0 {cload}
+Coutn   outn 0 {cload}
+
+* ---------------------------------------------------------------- second gate held
+Vhold   fb_held 0 {vcm}
+xheld   vdd 0 in_held fb_held fbo_held outp_held outn_held vdac vbn vbc vbp balun_core
+xfilterh outp_held outn_held fp_held fn_held 0                  cal_filter
+xcmph   vdd 0 fp_held fn_held comp_clk decision_held            strongarm
+Coutph  outp_held 0 {cload}
+Coutnh  outn_held 0 {cload}
+
+* ---------------------------------------------------------------- trim search
+.include $ROOT/benches/lib/trim_search.inc
+
+* ---------------------------------------------------------------- analysis
+.control
+let fb_op = v(fb)
+alter vhold dc = $&fb_op
+op
+let fb_error_mv = 1000 * (v(fb_held) - v(fb))
+echo "fb_hold_error_mv = $&fb_error_mv"
+
+* headroom
+
+ac dec 40 1e5 2e9
+
+let gain = db(v(outp) - v(outn))
+let gain_held = db(v(outp_held) - v(outn_held))
+let phase = 180 / pi * ph(v(outp) / v(outn))
+
+meas ac gain_db find gain at=10e6
+meas ac held_db find gain_held at=10e6
+meas ac gain_1mhz find gain at=1e6
+let boost_db = gain_db - held_db
+echo "boost_db = $&boost_db"
+
+let corner_db = gain_1mhz - 3
+meas ac bw_hz when gain=$&corner_db fall=1
+let bw_mhz = bw_hz / 1e6
+echo "bw_mhz = $&bw_mhz"
+
+meas ac phase_raw find phase at=50e6
+if phase_raw < 0
+  let phase_deg = phase_raw + 360
+else
+  let phase_deg = phase_raw
+end
+echo "phase_deg = $&phase_deg"
+.endc
+
+.end

@@ -1,0 +1,262 @@
+#!/usr/bin/env python3
+# ----------------------------------------------------------------------------
+# measure.py  figures of the transient benches from ngspice tables
+# ----------------------------------------------------------------------------
+"""Reads a table written by ngspice's wrdata (wr_singlescale, wr_vecnames) in
+$SIGNOFF_DIR and prints the bench's figures as "name = number".
+
+    python3 benches/measure.py cal|system|startup [FOLDER]
+"""
+
+import os
+import sys
+
+import numpy as np
+
+
+class MeasureError(Exception):
+    pass
+
+
+# ---------------------------------------------------------------- reading
+
+def column_name(raw):
+    name = raw.strip().lower()
+    if name.startswith("v(") and name.endswith(")"):
+        name = name[2:-1]
+    return name
+
+
+def read_table(path, needed):
+    if not os.path.isfile(path):
+        raise MeasureError(f"{path}: no such table")
+    with open(path) as handle:
+        lines = [line for line in handle.read().splitlines() if line.strip()]
+    if len(lines) < 3:
+        raise MeasureError(f"{path}: fewer than two rows of data")
+
+    names = [column_name(word) for word in lines[0].split()]
+    missing = [name for name in needed if name not in names]
+    if missing:
+        raise MeasureError(f"{path}: missing columns {', '.join(missing)}")
+
+    rows = []
+    for number, line in enumerate(lines[1:], start=2):
+        words = line.split()
+        if len(words) != len(names):
+            raise MeasureError(f"{path}:{number}: {len(words)} fields, expected {len(names)}")
+        try:
+            rows.append([float(word) for word in words])
+        except ValueError:
+            raise MeasureError(f"{path}:{number}: not a number in '{line.strip()}'") from None
+    data = np.array(rows)
+    if not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path}: a value is not finite")
+
+    table = {name: data[:, index] for index, name in enumerate(names)}
+    if "time" in table and np.any(np.diff(table["time"]) <= 0):
+        raise MeasureError(f"{path}: time does not increase")
+    return table
+
+
+def read_values(path, needed):
+    """Reads 'name value' lines, such as operating-point references."""
+    if not os.path.isfile(path):
+        raise MeasureError(f"{path}: no such file")
+    values = {}
+    with open(path) as handle:
+        for number, line in enumerate(handle, start=1):
+            words = line.split()
+            if not words:
+                continue
+            if len(words) != 2:
+                raise MeasureError(f"{path}:{number}: expected 'name value'")
+            try:
+                values[column_name(words[0])] = float(words[1])
+            except ValueError:
+                raise MeasureError(f"{path}:{number}: not a number") from None
+    missing = [name for name in needed if name not in values]
+    if missing:
+        raise MeasureError(f"{path}: missing values {', '.join(missing)}")
+    return values
+
+
+# ---------------------------------------------------------------- primitives
+
+def crossing(time, value, level, edge="rise", after=None):
+    """First time past `after` at which value crosses level on the given edge."""
+    if edge not in ("rise", "fall"):
+        raise MeasureError(f"unknown edge '{edge}'")
+    below = value < level
+    if edge == "rise":
+        hits = np.nonzero(below[:-1] & ~below[1:])[0]
+    else:
+        hits = np.nonzero(~below[:-1] & below[1:])[0]
+    for index in hits:
+        t0, t1 = time[index], time[index + 1]
+        v0, v1 = value[index], value[index + 1]
+        when = t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+        if after is None or when > after:
+            return when
+    raise MeasureError(f"no {edge} through {level:g}")
+
+
+def all_crossings(time, value, level, edge="rise"):
+    found = []
+    after = None
+    while True:
+        try:
+            after = crossing(time, value, level, edge, after)
+        except MeasureError:
+            return found
+        found.append(after)
+
+
+def window_mean(time, value, start, stop):
+    """Time-weighted mean over [start, stop]."""
+    if not (time[0] <= start < stop <= time[-1]):
+        raise MeasureError(f"window {start:g}..{stop:g} s lies outside the run {time[0]:g}..{time[-1]:g} s")
+    grid = np.concatenate(([start], time[(time > start) & (time < stop)], [stop]))
+    return np.trapezoid(np.interp(grid, time, value), grid) / (stop - start)
+
+
+def sine_phasor(time, value, frequency, start, stop):
+    """Least-squares phasor of one tone over [start, stop] (cosine reference)."""
+    if not (time[0] <= start < stop <= time[-1]):
+        raise MeasureError(f"window {start:g}..{stop:g} s lies outside the run")
+    grid = np.linspace(start, stop, 2001)
+    sample = np.interp(grid, time, value)
+    omega = 2 * np.pi * frequency
+    basis = np.column_stack((np.ones_like(grid), np.cos(omega * grid), np.sin(omega * grid)))
+    (_, a, b), *_ = np.linalg.lstsq(basis, sample, rcond=None)
+    return complex(a, -b)
+
+
+def settle_time(time, value, reference, tolerance, start):
+    """Time after `start` of the last excursion beyond reference +- tolerance."""
+    after = time >= start
+    outside = np.abs(value[after] - reference) > tolerance
+    if not np.any(outside):
+        return 0.0
+    last = np.nonzero(outside)[0][-1]
+    return time[after][last] - start
+
+
+def code_at(table, when, threshold):
+    bits = ["d5", "d4", "d3", "d2", "d1", "d0"]
+    code = 0
+    for bit in bits:
+        level = np.interp(when, table["time"], table[bit])
+        code = 2 * code + int(level > threshold)
+    return code
+
+
+# ---------------------------------------------------------------- bench figures
+
+CODE_BITS = ["d5", "d4", "d3", "d2", "d1", "d0"]
+OFFSET_WINDOW = 100e-9
+
+
+def calibration_figures(table):
+    """Offsets are magnitudes, taken in this run before any worst case is picked."""
+    time = table["time"]
+    threshold = 0.5 * table["vdd"][-1]
+    differential = table["outp"] - table["outn"]
+
+    enable = crossing(time, table["cal_en"], threshold, "rise")
+    done = crossing(time, table["done"], threshold, "rise", after=enable)
+    if time[-1] < done + 2 * OFFSET_WINDOW:
+        raise MeasureError("the run stops less than 200 ns after done")
+
+    before = window_mean(time, differential, max(time[0], enable - OFFSET_WINDOW), enable)
+    after = window_mean(time, differential, done + OFFSET_WINDOW, done + 2 * OFFSET_WINDOW)
+
+    filtered = table["fp"] - table["fn"]
+    edges = [edge for edge in all_crossings(time, table["comp_clk"], threshold, "rise")
+             if enable < edge < done]
+    if len(edges) != 6:
+        raise MeasureError(f"{len(edges)} comparator clocks during calibration, expected 6")
+    filter_error = max(abs(np.interp(edge, time, filtered) - np.interp(edge, time, differential))
+                       for edge in edges)
+
+    return {
+        "offset_mv": 1e3 * abs(after),
+        "offset_before_mv": 1e3 * abs(before),
+        "cal_time_us": 1e6 * (done - enable),
+        "code": code_at(table, time[-1], threshold),
+        "filter_error_mv": 1e3 * filter_error,
+    }
+
+
+def system_figures(table, frequency=10e6, periods=2):
+    """The tone must start after the offset window of the calibration."""
+    time = table["time"]
+    threshold = 0.5 * table["vdd"][-1]
+    done = crossing(time, table["done"], threshold, "rise")
+    quiet = (time >= done) & (time <= done + 2 * OFFSET_WINDOW)
+    if np.ptp(table["vsig"][quiet]) > 1e-6:
+        raise MeasureError("the tone starts before the offset window ends")
+    stop = time[-1]
+    start = stop - periods / frequency
+    differential = sine_phasor(time, table["outp"] - table["outn"], frequency, start, stop)
+    source = sine_phasor(time, table["vsig"], frequency, start, stop)
+    if abs(source) == 0:
+        raise MeasureError("no input tone")
+    power = window_mean(time, table["vdd"] * table["idd"], start, stop)
+    return {
+        "gain_db": 20 * np.log10(abs(differential) / abs(source)),
+        "power_mw": 1e3 * power,
+    }
+
+
+SETTLE_NODES = ["vbn", "vbc", "vbp", "fbo"]
+SETTLE_TOLERANCE = 2e-3
+
+
+def startup_figures(table, reference):
+    time = table["time"]
+    supply_valid = crossing(time, table["vdd"], 0.99 * reference["vdd"], "rise")
+    settle = max(settle_time(time, table[node], reference[node], SETTLE_TOLERANCE, supply_valid)
+                 for node in SETTLE_NODES)
+    figures = calibration_figures(table)
+    return {
+        "settle_us": 1e6 * settle,
+        "offset_mv": figures["offset_mv"],
+        "code": figures["code"],
+    }
+
+
+# ---------------------------------------------------------------- command
+
+CAL_COLUMNS = ["time", "vdd", "outp", "outn", "fp", "fn", "cal_en", "done", "comp_clk"] + CODE_BITS
+
+
+def main(argv):
+    if len(argv) not in (2, 3) or argv[1] not in ("cal", "system", "startup"):
+        raise MeasureError("usage: measure.py cal|system|startup [FOLDER]")
+    bench = argv[1]
+    folder = argv[2] if len(argv) == 3 else os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise MeasureError("no folder given and SIGNOFF_DIR is unset")
+
+    if bench == "cal":
+        figures = calibration_figures(read_table(os.path.join(folder, "cal.txt"), CAL_COLUMNS))
+    elif bench == "system":
+        table = read_table(os.path.join(folder, "system.txt"), CAL_COLUMNS + ["vsig", "idd"])
+        figures = calibration_figures(table)
+        figures.update(system_figures(table))
+    else:
+        table = read_table(os.path.join(folder, "startup.txt"), CAL_COLUMNS + SETTLE_NODES)
+        reference = read_values(os.path.join(folder, "startup_op.txt"), ["vdd"] + SETTLE_NODES)
+        figures = startup_figures(table, reference)
+
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    try:
+        main(sys.argv)
+    except MeasureError as error:
+        print(f"measure.py: {error}", file=sys.stderr)
+        sys.exit(1)

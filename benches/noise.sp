@@ -1,0 +1,37 @@
+rusty-splitter noise: input-referred noise of the calibrated core at 1 MHz
+* ----------------------------------------------------------------------------
+* noise.sp  input-referred noise from .noise
+* ----------------------------------------------------------------------------
+* An estimate: .noise sees the core at its trimmed operating point with the
+* comparator clock stopped. The 50 ohm source is made noiseless so that the
+* figure is the macro's own. KLU breaks .noise, so Sparse is selected.
+
+* ---------------------------------------------------------------- include
+.include $ROOT/benches/lib/conditions.inc
+.include $ROOT/benches/lib/static_drive.inc
+
+* ---------------------------------------------------------------- options
+.option sparse
+
+* ---------------------------------------------------------------- input
+Vsig    sig   0  dc {vcm} ac 1
+Rsig    sig   in 50 noisy=0
+
+* ---------------------------------------------------------------- DUT
+xdut    vdd 0 in outp outn ibias vrefh vrefl comp_clk d5 d4 d3 d2 d1 d0 decision rusty_splitter
+Coutp   outp 0 {cload}
+Coutn   outn 0 {cload}
+.include $ROOT/spice/rusty_splitter.spice
+
+* ---------------------------------------------------------------- trim search
+.include $ROOT/benches/lib/trim_search.inc
+
+* ---------------------------------------------------------------- analysis
+.control
+destroy all
+noise v(outp, outn) vsig lin 1 1e6 1e6
+let vn_1mhz_nv = 1e9 * inoise_spectrum
+echo "vn_1mhz_nv = $&vn_1mhz_nv"
+.endc
+
+.end

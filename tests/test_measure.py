@@ -1,0 +1,213 @@
+# ----------------------------------------------------------------------------
+# test_measure.py  known answers for the bench figures
+# ----------------------------------------------------------------------------
+import os
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+BENCHES = os.path.join(HERE, "..", "benches")
+sys.path.insert(0, BENCHES)
+
+import measure  # noqa: E402
+
+VDD = 1.8
+STEP = 1e-9
+
+
+def step(time, at, low=0.0, high=VDD):
+    return np.where(time >= at, high, low)
+
+
+def calibration_table(before=0.040, after=-0.0395, code=45, enable=50e-9, done=1.75e-6,
+                      stop=2.0e-6, filter_errors=(0.0,) * 6):
+    time = np.arange(0.0, stop + STEP / 2, STEP)
+    differential = np.where(time < done, before, after)
+    clock_edges = [enable + (0.3 + 0.2 * index) * 1e-6 for index in range(6)]
+    comp_clk = np.zeros_like(time)
+    filtered = differential.copy()
+    for edge, error in zip(clock_edges, filter_errors):
+        comp_clk[(time >= edge) & (time < edge + 100e-9)] = VDD
+        filtered[(time >= edge - 20e-9) & (time < edge + 20e-9)] += error
+    table = {
+        "time": time,
+        "vdd": np.full_like(time, VDD),
+        "outp": 1.4 + differential / 2,
+        "outn": 1.4 - differential / 2,
+        "fp": 1.4 + filtered / 2,
+        "fn": 1.4 - filtered / 2,
+        "cal_en": step(time, enable),
+        "done": step(time, done),
+        "comp_clk": comp_clk,
+    }
+    for index, bit in enumerate(measure.CODE_BITS):
+        table[bit] = np.full_like(time, VDD if code >> (5 - index) & 1 else 0.0)
+    return table
+
+
+def write_table(path, table):
+    names = list(table)
+    with open(path, "w") as handle:
+        handle.write(" ".join(name if name == "time" else f"v({name})" for name in names) + "\n")
+        for row in zip(*(table[name] for name in names)):
+            handle.write(" ".join(f"{value:.9e}" for value in row) + "\n")
+
+
+# ---------------------------------------------------------------- calibration
+
+def test_negative_offset_beyond_limit_is_a_magnitude():
+    figures = measure.calibration_figures(calibration_table(before=-0.120, after=-0.0395))
+    assert figures["offset_mv"] == pytest.approx(39.5, abs=0.01)
+    assert figures["offset_before_mv"] == pytest.approx(120.0, abs=0.01)
+
+
+def test_positive_offset_is_kept():
+    figures = measure.calibration_figures(calibration_table(before=0.080, after=0.012))
+    assert figures["offset_mv"] == pytest.approx(12.0, abs=0.01)
+    assert figures["offset_before_mv"] == pytest.approx(80.0, abs=0.01)
+
+
+def test_offset_is_taken_after_done_not_before():
+    figures = measure.calibration_figures(calibration_table(before=0.200, after=0.004))
+    assert figures["offset_mv"] == pytest.approx(4.0, abs=0.01)
+
+
+def test_cal_time_runs_from_enable_rise_to_done_rise():
+    figures = measure.calibration_figures(calibration_table(enable=100e-9, done=1.8e-6))
+    assert figures["cal_time_us"] == pytest.approx(1.7, abs=0.002)
+
+
+def test_code_reads_msb_first():
+    assert measure.calibration_figures(calibration_table(code=45))["code"] == 45
+    assert measure.calibration_figures(calibration_table(code=0b000001))["code"] == 1
+    assert measure.calibration_figures(calibration_table(code=0b100000))["code"] == 32
+
+
+@pytest.mark.parametrize("errors, worst", [
+    ((0.0002, 0.0, 0.0, 0.0, 0.0, -0.0007), 0.7),
+    ((-0.0007, 0.0, 0.0, 0.0, 0.0, 0.0002), 0.7),
+])
+def test_filter_error_is_the_worst_edge_in_either_order(errors, worst):
+    figures = measure.calibration_figures(calibration_table(filter_errors=errors))
+    assert figures["filter_error_mv"] == pytest.approx(worst, abs=0.01)
+
+
+def test_run_that_stops_too_soon_fails():
+    with pytest.raises(measure.MeasureError, match="200 ns"):
+        measure.calibration_figures(calibration_table(done=1.9e-6, stop=2.0e-6))
+
+
+def test_missing_done_fails():
+    table = calibration_table()
+    table["done"] = np.zeros_like(table["time"])
+    with pytest.raises(measure.MeasureError, match="no rise"):
+        measure.calibration_figures(table)
+
+
+# ---------------------------------------------------------------- system
+
+def system_table(gain=4.0, amplitude=0.01, phase=0.3, current=0.56e-3):
+    table = calibration_table(done=1.75e-6, stop=2.6e-6)
+    time = table["time"]
+    tone = np.where(time >= 2.2e-6, amplitude * np.sin(2 * np.pi * 10e6 * time + phase), 0.0)
+    table["vsig"] = 1.2 + tone
+    table["outp"] = table["outp"] + gain * tone / 2
+    table["outn"] = table["outn"] - gain * tone / 2
+    table["idd"] = np.full_like(time, current)
+    return table
+
+
+def test_system_gain_and_power():
+    figures = measure.system_figures(system_table(gain=4.0))
+    assert figures["gain_db"] == pytest.approx(20 * np.log10(4.0), abs=0.01)
+    assert figures["power_mw"] == pytest.approx(1.008, abs=0.001)
+
+
+def test_system_gain_ignores_inverted_output():
+    figures = measure.system_figures(system_table(gain=-4.0))
+    assert figures["gain_db"] == pytest.approx(12.04, abs=0.01)
+
+
+def test_tone_inside_offset_window_fails():
+    table = system_table()
+    time = table["time"]
+    table["vsig"] = 1.2 + 0.01 * np.sin(2 * np.pi * 10e6 * time)
+    with pytest.raises(measure.MeasureError, match="tone"):
+        measure.system_figures(table)
+
+
+# ---------------------------------------------------------------- startup
+
+def startup_table(late_node, late_at):
+    table = calibration_table(enable=1.2e-6, done=2.9e-6, stop=3.2e-6)
+    time = table["time"]
+    table["vdd"] = np.clip(time / 10e-9, 0.0, 1.0) * VDD
+    for node, final in (("vbn", 0.62), ("vbc", 0.80), ("vbp", 0.75), ("fbo", 1.2)):
+        settle = late_at if node == late_node else 0.25e-6
+        table[node] = np.where(time >= settle, final, 0.0)
+    reference = {"vdd": VDD, "vbn": 0.62, "vbc": 0.80, "vbp": 0.75, "fbo": 1.2}
+    return table, reference
+
+
+@pytest.mark.parametrize("late_node", ["vbn", "fbo"])
+def test_settle_is_the_latest_node(late_node):
+    table, reference = startup_table(late_node, 0.6e-6)
+    figures = measure.startup_figures(table, reference)
+    supply_valid = 0.99 * 10e-9
+    assert figures["settle_us"] == pytest.approx((0.6e-6 - STEP - supply_valid) * 1e6, abs=0.002)
+
+
+# ---------------------------------------------------------------- reading
+
+def test_table_round_trip_and_command(tmp_path):
+    write_table(tmp_path / "cal.txt", calibration_table(after=-0.0395))
+    result = subprocess.run([sys.executable, os.path.join(BENCHES, "measure.py"), "cal", str(tmp_path)],
+                            capture_output=True, text=True, check=True)
+    assert "offset_mv = 39.5" in result.stdout
+    assert "code = 45" in result.stdout
+
+
+def test_missing_table_fails_with_a_clear_error(tmp_path):
+    result = subprocess.run([sys.executable, os.path.join(BENCHES, "measure.py"), "cal", str(tmp_path)],
+                            capture_output=True, text=True)
+    assert result.returncode != 0
+    assert "no such table" in result.stderr
+    assert "offset_mv" not in result.stdout
+
+
+def test_missing_column_fails(tmp_path):
+    table = calibration_table()
+    del table["done"]
+    write_table(tmp_path / "cal.txt", table)
+    with pytest.raises(measure.MeasureError, match="missing columns done"):
+        measure.read_table(str(tmp_path / "cal.txt"), measure.CAL_COLUMNS)
+
+
+def test_garbled_value_fails(tmp_path):
+    path = tmp_path / "cal.txt"
+    write_table(path, calibration_table())
+    lines = path.read_text().splitlines()
+    lines[5] = lines[5].replace("e", "x", 1)
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(measure.MeasureError, match="not a number"):
+        measure.read_table(str(path), measure.CAL_COLUMNS)
+
+
+def test_short_row_fails(tmp_path):
+    path = tmp_path / "cal.txt"
+    write_table(path, calibration_table())
+    lines = path.read_text().splitlines()
+    lines[7] = " ".join(lines[7].split()[:-1])
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(measure.MeasureError, match="fields"):
+        measure.read_table(str(path), measure.CAL_COLUMNS)
+
+
+def test_missing_reference_value_fails(tmp_path):
+    path = tmp_path / "startup_op.txt"
+    path.write_text("vdd 1.8\nvbn 0.62\n")
+    with pytest.raises(measure.MeasureError, match="missing values"):
+        measure.read_values(str(path), ["vdd"] + measure.SETTLE_NODES)
