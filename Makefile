@@ -38,7 +38,11 @@ rtl: build/rtl/sar_cal_cosim.vvp
 
 build/rtl/sar_cal_cosim.vvp: rtl/sar_cal_cosim.sv rtl/sar_cal.sv
 	@mkdir -p build/rtl
-	iverilog -g2012 -o $@ $^
+	iverilog -g2012 -s sar_cal_cosim -o $@ $^
+
+build/rtl/sar_cal_tb.vvp: tests/rtl/sar_cal_tb.sv rtl/sar_cal.sv
+	@mkdir -p build/rtl
+	iverilog -g2012 -s sar_cal_tb -o $@ $^
 
 # ---------------------------------------------------------------- benches
 
@@ -54,8 +58,9 @@ deps:
 	@$(PYTHON) -c 'import numpy, scipy, matplotlib, pytest' 2>/dev/null || \
 	  $(PYTHON) -m pip install -q -r requirements.txt
 
-check: deps all
+check: deps all build/rtl/sar_cal_tb.vvp
 	$(PYTHON) -m pytest -q tests
+	vvp -n build/rtl/sar_cal_tb.vvp
 
 signoff: all
 	@for config in signoff/*.toml; do \

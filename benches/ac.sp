@@ -42,7 +42,36 @@ op
 let fb_error_mv = 1000 * (v(fb_held) - v(fb))
 echo "fb_hold_error_mv = $&fb_error_mv"
 
-* headroom
+* headroom: drain-source voltage above saturation
+let headroom_tail_lower_mv = 1000 * (abs(@m.xcore.xpair.xm4.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xcore.xpair.xm4.msky130_fd_pr__nfet_01v8[vdsat]))
+let headroom_tail_cascode_mv = 1000 * (abs(@m.xcore.xpair.xm3.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xcore.xpair.xm3.msky130_fd_pr__nfet_01v8[vdsat]))
+let headroom_follower_source_mv = 1000 * (abs(@m.xcore.xfb.xm1.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xcore.xfb.xm1.msky130_fd_pr__pfet_01v8[vdsat]))
+let headroom_feedback_pair_a_mv = 1000 * (abs(@m.xcore.xfb.xm3.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xcore.xfb.xm3.msky130_fd_pr__nfet_01v8[vdsat]))
+let headroom_feedback_pair_b_mv = 1000 * (abs(@m.xcore.xfb.xm4.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xcore.xfb.xm4.msky130_fd_pr__nfet_01v8[vdsat]))
+let headroom_feedback_tail_mv = 1000 * (abs(@m.xcore.xfb.xm5.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xcore.xfb.xm5.msky130_fd_pr__nfet_01v8[vdsat]))
+let headroom_mv = headroom_tail_lower_mv
+if headroom_tail_cascode_mv < headroom_mv
+  let headroom_mv = headroom_tail_cascode_mv
+end
+if headroom_follower_source_mv < headroom_mv
+  let headroom_mv = headroom_follower_source_mv
+end
+if headroom_feedback_pair_a_mv < headroom_mv
+  let headroom_mv = headroom_feedback_pair_a_mv
+end
+if headroom_feedback_pair_b_mv < headroom_mv
+  let headroom_mv = headroom_feedback_pair_b_mv
+end
+if headroom_feedback_tail_mv < headroom_mv
+  let headroom_mv = headroom_feedback_tail_mv
+end
+echo "headroom_tail_lower_mv = $&headroom_tail_lower_mv"
+echo "headroom_tail_cascode_mv = $&headroom_tail_cascode_mv"
+echo "headroom_follower_source_mv = $&headroom_follower_source_mv"
+echo "headroom_feedback_pair_a_mv = $&headroom_feedback_pair_a_mv"
+echo "headroom_feedback_pair_b_mv = $&headroom_feedback_pair_b_mv"
+echo "headroom_feedback_tail_mv = $&headroom_feedback_tail_mv"
+echo "headroom_mv = $&headroom_mv"
 
 ac dec 40 1e5 2e9
 
@@ -56,9 +85,17 @@ meas ac gain_1mhz find gain at=1e6
 let boost_db = gain_db - held_db
 echo "boost_db = $&boost_db"
 
+* A gain that never falls 3 dB inside the sweep reports the sweep's end,
+* a lower bound, rather than voiding the run.
 let corner_db = gain_1mhz - 3
-meas ac bw_hz when gain=$&corner_db fall=1
-let bw_mhz = bw_hz / 1e6
+let top_db = gain[length(gain) - 1]
+if top_db > corner_db
+  let bw_mhz = frequency[length(frequency) - 1] / 1e6
+  echo "note: the gain stays within 3 dB up to the end of the sweep"
+else
+  meas ac bw_hz when gain=$&corner_db fall=1
+  let bw_mhz = bw_hz / 1e6
+end
 echo "bw_mhz = $&bw_mhz"
 
 meas ac phase_raw find phase at=50e6

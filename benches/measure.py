@@ -59,28 +59,6 @@ def read_table(path, needed):
     return table
 
 
-def read_values(path, needed):
-    """Reads 'name value' lines, such as operating-point references."""
-    if not os.path.isfile(path):
-        raise MeasureError(f"{path}: no such file")
-    values = {}
-    with open(path) as handle:
-        for number, line in enumerate(handle, start=1):
-            words = line.split()
-            if not words:
-                continue
-            if len(words) != 2:
-                raise MeasureError(f"{path}:{number}: expected 'name value'")
-            try:
-                values[column_name(words[0])] = float(words[1])
-            except ValueError:
-                raise MeasureError(f"{path}:{number}: not a number") from None
-    missing = [name for name in needed if name not in values]
-    if missing:
-        raise MeasureError(f"{path}: missing values {', '.join(missing)}")
-    return values
-
-
 # ---------------------------------------------------------------- primitives
 
 def crossing(time, value, level, edge="rise", after=None):
@@ -132,14 +110,17 @@ def sine_phasor(time, value, frequency, start, stop):
     return complex(a, -b)
 
 
-def settle_time(time, value, reference, tolerance, start):
-    """Time after `start` of the last excursion beyond reference +- tolerance."""
-    after = time >= start
-    outside = np.abs(value[after] - reference) > tolerance
+def settle_time(time, value, reference, tolerance, start, stop):
+    """Time after `start` of the last excursion beyond reference +- tolerance
+    before `stop`."""
+    if not start < stop:
+        raise MeasureError(f"settling window {start:g}..{stop:g} s is empty")
+    inside = (time >= start) & (time <= stop)
+    outside = np.abs(value[inside] - reference) > tolerance
     if not np.any(outside):
         return 0.0
     last = np.nonzero(outside)[0][-1]
-    return time[after][last] - start
+    return time[inside][last] - start
 
 
 def code_at(table, when, threshold):
@@ -155,6 +136,7 @@ def code_at(table, when, threshold):
 
 CODE_BITS = ["d5", "d4", "d3", "d2", "d1", "d0"]
 OFFSET_WINDOW = 100e-9
+SETTLED_AFTER = 90e-9
 
 
 def calibration_figures(table):
@@ -171,12 +153,15 @@ def calibration_figures(table):
     before = window_mean(time, differential, max(time[0], enable - OFFSET_WINDOW), enable)
     after = window_mean(time, differential, done + OFFSET_WINDOW, done + 2 * OFFSET_WINDOW)
 
+    # The comparator input at each clock edge against the output that the
+    # same trial code holds just before the next code change, one cycle on.
     filtered = table["fp"] - table["fn"]
     edges = [edge for edge in all_crossings(time, table["comp_clk"], threshold, "rise")
              if enable < edge < done]
     if len(edges) != 6:
         raise MeasureError(f"{len(edges)} comparator clocks during calibration, expected 6")
-    filter_error = max(abs(np.interp(edge, time, filtered) - np.interp(edge, time, differential))
+    settle_error = max(abs(np.interp(edge, time, filtered)
+                           - np.interp(edge + SETTLED_AFTER, time, differential))
                        for edge in edges)
 
     return {
@@ -184,7 +169,7 @@ def calibration_figures(table):
         "offset_before_mv": 1e3 * abs(before),
         "cal_time_us": 1e6 * (done - enable),
         "code": code_at(table, time[-1], threshold),
-        "filter_error_mv": 1e3 * filter_error,
+        "settle_error_mv": 1e3 * settle_error,
     }
 
 
@@ -211,13 +196,27 @@ def system_figures(table, frequency=10e6, periods=2):
 
 SETTLE_NODES = ["vbn", "vbc", "vbp", "fbo"]
 SETTLE_TOLERANCE = 2e-3
+TWIN_DRIFT = 0.2e-3
 
 
-def startup_figures(table, reference):
+def startup_figures(table):
+    """Settling runs from the end of the supply ramp to the rise of CAL_EN.
+    The reference of each node is its settled twin (column NODE_ref), which
+    must hold still over that window."""
     time = table["time"]
-    supply_valid = crossing(time, table["vdd"], 0.99 * reference["vdd"], "rise")
-    settle = max(settle_time(time, table[node], reference[node], SETTLE_TOLERANCE, supply_valid)
-                 for node in SETTLE_NODES)
+    supply = table["vdd_ref"][-1]
+    supply_valid = crossing(time, table["vdd"], 0.99 * supply, "rise")
+    enable = crossing(time, table["cal_en"], 0.5 * supply, "rise")
+    window = (time >= supply_valid) & (time <= enable)
+
+    settle = 0.0
+    for node in SETTLE_NODES:
+        twin = table[node + "_ref"][window]
+        if np.ptp(twin) > TWIN_DRIFT:
+            raise MeasureError(f"the settled twin of {node} moves by {1e3 * np.ptp(twin):.2f} mV")
+        settle = max(settle, settle_time(time, table[node], np.mean(twin), SETTLE_TOLERANCE,
+                                         supply_valid, enable))
+
     figures = calibration_figures(table)
     return {
         "settle_us": 1e6 * settle,
@@ -246,9 +245,10 @@ def main(argv):
         figures = calibration_figures(table)
         figures.update(system_figures(table))
     else:
-        table = read_table(os.path.join(folder, "startup.txt"), CAL_COLUMNS + SETTLE_NODES)
-        reference = read_values(os.path.join(folder, "startup_op.txt"), ["vdd"] + SETTLE_NODES)
-        figures = startup_figures(table, reference)
+        twins = [node + "_ref" for node in SETTLE_NODES]
+        table = read_table(os.path.join(folder, "startup.txt"),
+                           CAL_COLUMNS + SETTLE_NODES + twins + ["vdd_ref"])
+        figures = startup_figures(table)
 
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")

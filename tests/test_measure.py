@@ -86,13 +86,24 @@ def test_code_reads_msb_first():
     assert measure.calibration_figures(calibration_table(code=0b100000))["code"] == 32
 
 
+def test_settle_error_compares_with_the_output_one_cycle_on():
+    table = calibration_table()
+    time = table["time"]
+    edge = 50e-9 + 0.5e-6
+    late = (time > edge + 50e-9) & (time < edge + 150e-9)
+    table["outp"] = table["outp"] + np.where(late, 0.0015, 0.0)
+    table["outn"] = table["outn"] - np.where(late, 0.0015, 0.0)
+    figures = measure.calibration_figures(table)
+    assert figures["settle_error_mv"] == pytest.approx(3.0, abs=0.01)
+
+
 @pytest.mark.parametrize("errors, worst", [
     ((0.0002, 0.0, 0.0, 0.0, 0.0, -0.0007), 0.7),
     ((-0.0007, 0.0, 0.0, 0.0, 0.0, 0.0002), 0.7),
 ])
-def test_filter_error_is_the_worst_edge_in_either_order(errors, worst):
+def test_settle_error_is_the_worst_edge_in_either_order(errors, worst):
     figures = measure.calibration_figures(calibration_table(filter_errors=errors))
-    assert figures["filter_error_mv"] == pytest.approx(worst, abs=0.01)
+    assert figures["settle_error_mv"] == pytest.approx(worst, abs=0.01)
 
 
 def test_run_that_stops_too_soon_fails():
@@ -141,23 +152,44 @@ def test_tone_inside_offset_window_fails():
 
 # ---------------------------------------------------------------- startup
 
-def startup_table(late_node, late_at):
+FINALS = {"vbn": 0.62, "vbc": 0.80, "vbp": 0.75, "fbo": 1.2}
+
+
+def startup_table(late_node, late_at, calibration_move=0.0):
     table = calibration_table(enable=1.2e-6, done=2.9e-6, stop=3.2e-6)
     time = table["time"]
     table["vdd"] = np.clip(time / 10e-9, 0.0, 1.0) * VDD
-    for node, final in (("vbn", 0.62), ("vbc", 0.80), ("vbp", 0.75), ("fbo", 1.2)):
+    table["vdd_ref"] = np.full_like(time, VDD)
+    for node, final in FINALS.items():
         settle = late_at if node == late_node else 0.25e-6
         table[node] = np.where(time >= settle, final, 0.0)
-    reference = {"vdd": VDD, "vbn": 0.62, "vbc": 0.80, "vbp": 0.75, "fbo": 1.2}
-    return table, reference
+        table[node] = table[node] + np.where(time > 1.3e-6, calibration_move, 0.0)
+        table[node + "_ref"] = np.full_like(time, final)
+    return table
 
 
 @pytest.mark.parametrize("late_node", ["vbn", "fbo"])
 def test_settle_is_the_latest_node(late_node):
-    table, reference = startup_table(late_node, 0.6e-6)
-    figures = measure.startup_figures(table, reference)
+    figures = measure.startup_figures(startup_table(late_node, 0.6e-6))
     supply_valid = 0.99 * 10e-9
     assert figures["settle_us"] == pytest.approx((0.6e-6 - STEP - supply_valid) * 1e6, abs=0.002)
+
+
+def test_settle_ignores_moves_of_the_calibration():
+    figures = measure.startup_figures(startup_table("vbn", 0.4e-6, calibration_move=0.05))
+    assert figures["settle_us"] == pytest.approx(0.39, abs=0.002)
+
+
+def test_node_unsettled_at_enable_counts():
+    figures = measure.startup_figures(startup_table("fbo", 1.5e-6))
+    assert figures["settle_us"] == pytest.approx(1.19, abs=0.002)
+
+
+def test_moving_twin_fails():
+    table = startup_table("vbn", 0.4e-6)
+    table["vbp_ref"] = table["vbp_ref"] + np.where(table["time"] > 0.5e-6, 0.01, 0.0)
+    with pytest.raises(measure.MeasureError, match="twin of vbp"):
+        measure.startup_figures(table)
 
 
 # ---------------------------------------------------------------- reading
@@ -204,10 +236,3 @@ def test_short_row_fails(tmp_path):
     path.write_text("\n".join(lines) + "\n")
     with pytest.raises(measure.MeasureError, match="fields"):
         measure.read_table(str(path), measure.CAL_COLUMNS)
-
-
-def test_missing_reference_value_fails(tmp_path):
-    path = tmp_path / "startup_op.txt"
-    path.write_text("vdd 1.8\nvbn 0.62\n")
-    with pytest.raises(measure.MeasureError, match="missing values"):
-        measure.read_values(str(path), ["vdd"] + measure.SETTLE_NODES)

@@ -7,7 +7,8 @@
 * ---------------------------------------------------------------- supplies
 Vdd     vdd   0  {vdd}
 Vddd    vddd  0  {vdd}
-Ibias   vdd   ibias  {ibias}
+Vbench  vbench 0 {vdd}
+Ibias   vbench ibias {ibias}
 Vrefh   vrefh 0  {vrefh}
 Vrefl   vrefl 0  {vrefl}
 
