@@ -49,7 +49,6 @@ option numdgt=7
 let fp = v(xdut.fp)
 let fn = v(xdut.fn)
 wrdata cal.txt vdd outp outn fp fn cal_en done comp_clk d5 d4 d3 d2 d1 d0
-rusage cputime
 .endc
 
 .end

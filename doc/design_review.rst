@@ -1,0 +1,112 @@
+========================================
+rusty-splitter design review
+========================================
+
+1 Findings on the plan
+======================
+
+The plan was reviewed before design work by reviewers who had only the
+specification and the plan. Each finding below was shown with a failing case,
+and the plan was changed for it. The table gives the case, its severity, the
+fix taken in the design, and the bench or run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - With the DAC on the feedback pair's gate, the null followed the PMOS
+       follower's VSG against the main pair's VGS, and the supply and
+       resistor term. At ss_cold and ff_hot it fell 75 to 165 mV outside a
+       120 mV window, so the SAR pinned at 0 or 63 with CAL_DONE high.
+     - serious
+     - The DAC drives the feedback pair through a replica chain (an NMOS
+       follower at the main pair's current density, then a copy of the SRC
+       follower). The feedback tail is referenced to a res_high_po copy of
+       RF over a diode, which removes the resistor term. sar_cal raises
+       CAL_SAT on a final code of 0 or 63.
+     - ac and cal print the trim code at every corner and sample (codes 22
+       to 36 over 60 samples); the offset row; CAL_SAT in the RTL testbench
+   * - R2
+     - The offset budget was spent exactly: at ss_cold one step was 18.5 to
+       22.5 mV and an 8 um2 comparator pair alone 5.3 mV at 3 sigma, 26 to
+       30 mV against 25.
+     - serious
+     - 140 mV window after a replica gain near 0.8, so the step is about
+       16.5 mV at ss_cold. Comparator input pair of 64 um2 a device.
+     - offset row, 20 samples at three corners; the comparator offset row
+       (3 sigma at most 3.5 mV, 20 samples at three corners)
+   * - R3
+     - The operating-point table used thresholds the kit does not have. The
+       follower's PMOS source had 0.05 to 0.18 V at 1.71 V and -40 C, and
+       the cascoded main tail 115 to 160 mV a device.
+     - serious
+     - Levels recomputed from the kit. Followers at 40 uA in weak inversion
+       (80/0.5), main tail devices at 60 to 93 mV of saturation voltage, a
+       low-voltage cascode bias that holds the lower device near 0.13 V.
+     - ac prints the headroom of the main tail, the follower source and the
+       feedback pair and tail at three corners; the headroom row (at least
+       0 mV)
+   * - R4
+     - A 20 ns filter became 23 to 25 ns at ss_cold and settled only to
+       0.22 to 0.35 LSB in 100 ns.
+     - moderate
+     - Filter of 13.7 kOhm and 0.58 pF a side: 14.4 ns at tt and 17.0 ns
+       at ss_cold with the core's output resistance.
+     - cal prints the comparator input at each clock edge against the
+       settled output (settle_error_mv) at every corner and sample; the
+       decision settling row (at most 1 mV)
+   * - R5
+     - With CAL_EN raised with the supply, the MSB could be decided before
+       the bias had settled, and a wrong MSB cannot be undone.
+     - moderate
+     - The least delay from a valid supply and bench current to CAL_EN is
+       1 us. The startup bench ramps the supply, brings the bench current
+       200 ns late and raises CAL_EN 1 us after it.
+     - startup row at three corners (settling and offset after calibration)
+   * - R6
+     - With three or four planted faults aimed at the sampled offset row, CI
+       took about 42 minutes on 8 cores.
+     - moderate
+     - A cal run starts from the operating point at the reset code and stops
+       200 ns after done (about 13 s of CPU). The circuit fault is aimed at
+       the boost row of the ac bench.
+     - CI wall time and run count of each closing run
+   * - R7
+     - Wide weak-inversion followers bring the SRC and follower poles down,
+       so the 70 degree margin could not be assumed.
+     - moderate
+     - Margin budgeted at 60 degrees and measured.
+     - stability row (loop bench, Tian's double injection) at three corners
+
+2 Findings of the second review
+===============================
+
+A second reading of the plan and the specification found the case below. It
+held for the plan, because the plan never said that the offset figures are
+magnitudes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - A signed offset V(OUTP) - V(OUTN) meets a row that has only an upper
+       bound however negative it is. At ss_cold a logic slip one code too far
+       gives about -39.5 mV against 25 mV, and every sample would pass. A
+       model 2 dB low would pass the 0.5 dB agreement row in the same way.
+     - serious
+     - cal.offset_mv and cal.offset_before_mv are magnitudes, taken in each
+       run before any worst case is picked. model.gain_error_db will be the
+       magnitude of the gain difference (the model is not built yet).
+     - tests/test_measure.py feeds a -39.5 mV offset and expects 39.5
