@@ -6,7 +6,7 @@ rusty-splitter startup: supply ramp, late bench current, then calibration
 * and CAL_EN rises 1 us after that, the least delay of the datasheet. A twin
 * of the analog path, powered from the start and held at the reset code, gives
 * the settled reference in the same run, because d_cosim with Icarus can be
-* initialised only once in an ngspice session.
+* initialised only once in an ngspice run.
 
 * ---------------------------------------------------------------- include
 .include $ROOT/benches/lib/conditions.inc

@@ -1,10 +1,10 @@
-One d_cosim session a deck
-==========================
+One d_cosim start a deck
+========================
 
 The first startup deck solved a settled operating point with `op` and then
 ran the power-up transient. The transient failed with "mismatched
 XSPICE/co-simulator input counts: 4/0", because Icarus is loaded once for
-the session and cannot be initialised a second time.
+the run and cannot be initialised a second time.
 
 The startup deck now runs a single transient. A twin of the analog path
 (bias_mirror, rdac6 at the reset code and balun_core), powered from the
