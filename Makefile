@@ -11,9 +11,9 @@ XSCHEMRC   := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 
 LEAVES     := main_pair fb_amp bias_mirror rdac6 cal_filter strongarm
 NETLISTS   := $(LEAVES:%=build/netlists/%.spice) build/netlists/balun_core.spice
-BENCHES    := ac loop startup cal system noise comparator
+BENCHES    := ac loop startup cal system noise comparator dac
 
-.PHONY: all netlists rtl deps check main signoff pending clean $(BENCHES)
+.PHONY: all netlists rtl deps check main signoff pending clean layout crossings $(BENCHES)
 
 all: netlists rtl
 
@@ -51,6 +51,21 @@ $(BENCHES): all
 
 main: all
 	$(SIGNOFF) sim $(CONFIG) system --corner tt
+
+# ---------------------------------------------------------------- layout
+
+MAGICRC    := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: build/layout/balun_core.gds
+
+build/layout/balun_core.gds: layout/balun_core.tcl
+	@mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/balun_core.tcl
+
+# ---------------------------------------------------------------- crossings
+
+crossings: all
+	$(PYTHON) benches/crossings.py
 
 # ---------------------------------------------------------------- checks
 

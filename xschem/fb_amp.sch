@@ -58,26 +58,40 @@ C {lab_pin.sym} -40 -700 0 0 {name=l7 sig_type=std_logic lab=SRC}
 C {lab_pin.sym} 0 -700 0 1 {name=l8 sig_type=std_logic lab=FS}
 T {80/0.5, own n-well on FS: weak inversion, VSG 1.15 V at ss_cold} 70 -720 0 0 0.25 0.25 {}
 T {Feedback pair} 780 -960 0 0 0.3 0.3 {}
-C {sky130_fd_pr/res_high_po.sym} 800 -860 0 0 {name=R1
-W=1
-L=23.4
-model=res_high_po
+C {sky130_fd_pr/res_high_po_1p41.sym} 800 -860 0 0 {name=R1A
+L=16.12
+model=res_high_po_1p41
 spiceprefix=X
 mult=1}
-C {lab_pin.sym} 800 -890 0 1 {name=l9 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 800 -830 0 1 {name=l10 sig_type=std_logic lab=FBO}
-C {lab_pin.sym} 780 -860 0 0 {name=l11 sig_type=std_logic lab=VSS}
-T {1 x 23.4 um: 8.0 kOhm, A = gm RF/2 = 6.0} 860 -880 0 0 0.25 0.25 {}
-C {sky130_fd_pr/res_high_po.sym} 1500 -860 0 0 {name=R2
-W=1
-L=23.4
-model=res_high_po
+C {lab_pin.sym} 800 -890 0 1 {name=l_R1A_p sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 800 -830 0 1 {name=l_R1A_m sig_type=std_logic lab=FBOM}
+C {lab_pin.sym} 780 -860 0 0 {name=l_R1A_b sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po_1p41.sym} 920 -860 0 0 {name=R1B
+L=16.12
+model=res_high_po_1p41
 spiceprefix=X
 mult=1}
-C {lab_pin.sym} 1500 -890 0 1 {name=l12 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1500 -830 0 1 {name=l13 sig_type=std_logic lab=FBB}
-C {lab_pin.sym} 1480 -860 0 0 {name=l14 sig_type=std_logic lab=VSS}
-T {matches R1} 1560 -880 0 0 0.25 0.25 {}
+C {lab_pin.sym} 920 -890 0 1 {name=l_R1B_p sig_type=std_logic lab=FBOM}
+C {lab_pin.sym} 920 -830 0 1 {name=l_R1B_m sig_type=std_logic lab=FBO}
+C {lab_pin.sym} 900 -860 0 0 {name=l_R1B_b sig_type=std_logic lab=VSS}
+T {2 units of 1.41 x 16.12 um, heads included: 8.0 kOhm, A = gm RF/2 = 6} 980 -920 0 0 0.25 0.25 {}
+C {sky130_fd_pr/res_high_po_1p41.sym} 1500 -860 0 0 {name=R2A
+L=16.12
+model=res_high_po_1p41
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 1500 -890 0 1 {name=l_R2A_p sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1500 -830 0 1 {name=l_R2A_m sig_type=std_logic lab=FBBM}
+C {lab_pin.sym} 1480 -860 0 0 {name=l_R2A_b sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po_1p41.sym} 1620 -860 0 0 {name=R2B
+L=16.12
+model=res_high_po_1p41
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 1620 -890 0 1 {name=l_R2B_p sig_type=std_logic lab=FBBM}
+C {lab_pin.sym} 1620 -830 0 1 {name=l_R2B_m sig_type=std_logic lab=FBB}
+C {lab_pin.sym} 1600 -860 0 0 {name=l_R2B_b sig_type=std_logic lab=VSS}
+T {matches R1} 1680 -920 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 780 -700 0 0 {name=M3
 W=80
 L=0.5
@@ -119,7 +133,7 @@ T {matches M3} 1570 -720 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1130 -520 0 0 {name=M5
 W=150
 L=0.5
-nf=15
+nf=20
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -134,62 +148,97 @@ C {lab_pin.sym} 1150 -550 0 1 {name=l23 sig_type=std_logic lab=FT}
 C {lab_pin.sym} 1150 -490 0 1 {name=l24 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1110 -520 0 0 {name=l25 sig_type=std_logic lab=VBF}
 C {lab_pin.sym} 1150 -520 0 1 {name=l26 sig_type=std_logic lab=VSS}
-T {15 units at 5 x the reference: 145 uA at tt} 1220 -540 0 0 0.25 0.25 {}
+T {20 fingers of 7.5 um, 5 x the reference: 145 uA at tt} 1220 -540 0 0 0.25 0.25 {}
 T {Tail reference} 2080 -960 0 0 0.3 0.3 {}
-C {sky130_fd_pr/res_high_po.sym} 2100 -860 0 0 {name=R4
-W=1
-L=23.4
-model=res_high_po
+C {sky130_fd_pr/res_high_po_1p41.sym} 2100 -860 0 0 {name=R4A
+L=16.12
+model=res_high_po_1p41
 spiceprefix=X
 mult=1}
-C {lab_pin.sym} 2100 -890 0 1 {name=l27 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 2100 -830 0 1 {name=l28 sig_type=std_logic lab=REF1}
-C {lab_pin.sym} 2080 -860 0 0 {name=l29 sig_type=std_logic lab=VSS}
-T {five copies of R1 in series} 2160 -880 0 0 0.25 0.25 {}
-C {sky130_fd_pr/res_high_po.sym} 2100 -730 0 0 {name=R5
-W=1
-L=23.4
-model=res_high_po
+C {lab_pin.sym} 2100 -890 0 1 {name=l_R4A_p sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2100 -830 0 1 {name=l_R4A_m sig_type=std_logic lab=REFM4}
+C {lab_pin.sym} 2080 -860 0 0 {name=l_R4A_b sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po_1p41.sym} 2220 -860 0 0 {name=R4B
+L=16.12
+model=res_high_po_1p41
 spiceprefix=X
 mult=1}
-C {lab_pin.sym} 2100 -760 0 1 {name=l30 sig_type=std_logic lab=REF1}
-C {lab_pin.sym} 2100 -700 0 1 {name=l31 sig_type=std_logic lab=REF2}
-C {lab_pin.sym} 2080 -730 0 0 {name=l32 sig_type=std_logic lab=VSS}
-T {copy of R1} 2160 -750 0 0 0.25 0.25 {}
-C {sky130_fd_pr/res_high_po.sym} 2100 -600 0 0 {name=R6
-W=1
-L=23.4
-model=res_high_po
+C {lab_pin.sym} 2220 -890 0 1 {name=l_R4B_p sig_type=std_logic lab=REFM4}
+C {lab_pin.sym} 2220 -830 0 1 {name=l_R4B_m sig_type=std_logic lab=REF1}
+C {lab_pin.sym} 2200 -860 0 0 {name=l_R4B_b sig_type=std_logic lab=VSS}
+T {five copies of RF in series, same units} 2280 -920 0 0 0.25 0.25 {}
+C {sky130_fd_pr/res_high_po_1p41.sym} 2100 -730 0 0 {name=R5A
+L=16.12
+model=res_high_po_1p41
 spiceprefix=X
 mult=1}
-C {lab_pin.sym} 2100 -630 0 1 {name=l33 sig_type=std_logic lab=REF2}
-C {lab_pin.sym} 2100 -570 0 1 {name=l34 sig_type=std_logic lab=REF3}
-C {lab_pin.sym} 2080 -600 0 0 {name=l35 sig_type=std_logic lab=VSS}
-T {copy of R1} 2160 -620 0 0 0.25 0.25 {}
-C {sky130_fd_pr/res_high_po.sym} 2100 -470 0 0 {name=R7
-W=1
-L=23.4
-model=res_high_po
+C {lab_pin.sym} 2100 -760 0 1 {name=l_R5A_p sig_type=std_logic lab=REF1}
+C {lab_pin.sym} 2100 -700 0 1 {name=l_R5A_m sig_type=std_logic lab=REFM5}
+C {lab_pin.sym} 2080 -730 0 0 {name=l_R5A_b sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po_1p41.sym} 2220 -730 0 0 {name=R5B
+L=16.12
+model=res_high_po_1p41
 spiceprefix=X
 mult=1}
-C {lab_pin.sym} 2100 -500 0 1 {name=l36 sig_type=std_logic lab=REF3}
-C {lab_pin.sym} 2100 -440 0 1 {name=l37 sig_type=std_logic lab=REF4}
-C {lab_pin.sym} 2080 -470 0 0 {name=l38 sig_type=std_logic lab=VSS}
-T {copy of R1} 2160 -490 0 0 0.25 0.25 {}
-C {sky130_fd_pr/res_high_po.sym} 2100 -340 0 0 {name=R8
-W=1
-L=23.4
-model=res_high_po
+C {lab_pin.sym} 2220 -760 0 1 {name=l_R5B_p sig_type=std_logic lab=REFM5}
+C {lab_pin.sym} 2220 -700 0 1 {name=l_R5B_m sig_type=std_logic lab=REF2}
+C {lab_pin.sym} 2200 -730 0 0 {name=l_R5B_b sig_type=std_logic lab=VSS}
+T {copy of RF} 2280 -790 0 0 0.25 0.25 {}
+C {sky130_fd_pr/res_high_po_1p41.sym} 2100 -600 0 0 {name=R6A
+L=16.12
+model=res_high_po_1p41
 spiceprefix=X
 mult=1}
-C {lab_pin.sym} 2100 -370 0 1 {name=l39 sig_type=std_logic lab=REF4}
-C {lab_pin.sym} 2100 -310 0 1 {name=l40 sig_type=std_logic lab=VBF}
-C {lab_pin.sym} 2080 -340 0 0 {name=l41 sig_type=std_logic lab=VSS}
-T {copy of R1} 2160 -360 0 0 0.25 0.25 {}
+C {lab_pin.sym} 2100 -630 0 1 {name=l_R6A_p sig_type=std_logic lab=REF2}
+C {lab_pin.sym} 2100 -570 0 1 {name=l_R6A_m sig_type=std_logic lab=REFM6}
+C {lab_pin.sym} 2080 -600 0 0 {name=l_R6A_b sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po_1p41.sym} 2220 -600 0 0 {name=R6B
+L=16.12
+model=res_high_po_1p41
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 2220 -630 0 1 {name=l_R6B_p sig_type=std_logic lab=REFM6}
+C {lab_pin.sym} 2220 -570 0 1 {name=l_R6B_m sig_type=std_logic lab=REF3}
+C {lab_pin.sym} 2200 -600 0 0 {name=l_R6B_b sig_type=std_logic lab=VSS}
+T {copy of RF} 2280 -660 0 0 0.25 0.25 {}
+C {sky130_fd_pr/res_high_po_1p41.sym} 2100 -470 0 0 {name=R7A
+L=16.12
+model=res_high_po_1p41
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 2100 -500 0 1 {name=l_R7A_p sig_type=std_logic lab=REF3}
+C {lab_pin.sym} 2100 -440 0 1 {name=l_R7A_m sig_type=std_logic lab=REFM7}
+C {lab_pin.sym} 2080 -470 0 0 {name=l_R7A_b sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po_1p41.sym} 2220 -470 0 0 {name=R7B
+L=16.12
+model=res_high_po_1p41
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 2220 -500 0 1 {name=l_R7B_p sig_type=std_logic lab=REFM7}
+C {lab_pin.sym} 2220 -440 0 1 {name=l_R7B_m sig_type=std_logic lab=REF4}
+C {lab_pin.sym} 2200 -470 0 0 {name=l_R7B_b sig_type=std_logic lab=VSS}
+T {copy of RF} 2280 -530 0 0 0.25 0.25 {}
+C {sky130_fd_pr/res_high_po_1p41.sym} 2100 -340 0 0 {name=R8A
+L=16.12
+model=res_high_po_1p41
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 2100 -370 0 1 {name=l_R8A_p sig_type=std_logic lab=REF4}
+C {lab_pin.sym} 2100 -310 0 1 {name=l_R8A_m sig_type=std_logic lab=REFM8}
+C {lab_pin.sym} 2080 -340 0 0 {name=l_R8A_b sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po_1p41.sym} 2220 -340 0 0 {name=R8B
+L=16.12
+model=res_high_po_1p41
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 2220 -370 0 1 {name=l_R8B_p sig_type=std_logic lab=REFM8}
+C {lab_pin.sym} 2220 -310 0 1 {name=l_R8B_m sig_type=std_logic lab=VBF}
+C {lab_pin.sym} 2200 -340 0 0 {name=l_R8B_b sig_type=std_logic lab=VSS}
+T {copy of RF} 2280 -400 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2080 -120 0 0 {name=M6
 W=30
 L=0.5
-nf=3
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -204,22 +253,29 @@ C {lab_pin.sym} 2100 -150 0 1 {name=l42 sig_type=std_logic lab=VBF}
 C {lab_pin.sym} 2100 -90 0 1 {name=l43 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2060 -120 0 0 {name=l44 sig_type=std_logic lab=VBF}
 C {lab_pin.sym} 2100 -120 0 1 {name=l45 sig_type=std_logic lab=VSS}
-T {3 units, diode: 29 uA at tt} 2170 -140 0 0 0.25 0.25 {}
+T {4 fingers of 7.5 um, diode, middle of the tail array: 29 uA at tt} 2170 -140 0 0 0.25 0.25 {}
 T {Itail = (VDD - VBF) / RF, so RF Itail / 2 = (VDD - VBF) / 2.} 2080 -40 0 0 0.22 0.22 {}
 T {The resistor corner cancels and half of a supply change reaches FBO.} 2080 -15 0 0 0.22 0.22 {}
 T {Replica chain} -40 -500 0 0 0.3 0.3 {}
-C {sky130_fd_pr/res_high_po.sym} 0 -400 0 0 {name=R3
-W=1
-L=25.76
-model=res_high_po
+C {sky130_fd_pr/res_high_po_1p41.sym} 0 -400 0 0 {name=R3A
+L=16.12
+model=res_high_po_1p41
 spiceprefix=X
 mult=1}
-C {lab_pin.sym} 0 -430 0 1 {name=l46 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 0 -370 0 1 {name=l47 sig_type=std_logic lab=RD}
-C {lab_pin.sym} -20 -400 0 0 {name=l48 sig_type=std_logic lab=VSS}
-T {1 x 25.76 um: 8.75 kOhm, same drain level as the main pair} 60 -420 0 0 0.25 0.25 {}
+C {lab_pin.sym} 0 -430 0 1 {name=l_R3A_p sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 0 -370 0 1 {name=l_R3A_m sig_type=std_logic lab=RDM}
+C {lab_pin.sym} -20 -400 0 0 {name=l_R3A_b sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po_1p41.sym} 120 -400 0 0 {name=R3B
+L=16.12
+model=res_high_po_1p41
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 120 -430 0 1 {name=l_R3B_p sig_type=std_logic lab=RDM}
+C {lab_pin.sym} 120 -370 0 1 {name=l_R3B_m sig_type=std_logic lab=RD}
+C {lab_pin.sym} 100 -400 0 0 {name=l_R3B_b sig_type=std_logic lab=VSS}
+T {RF units: 8.0 kOhm, 0.33 V at 41.7 uA, near the main-pair drain level} 180 -460 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} -20 -240 0 0 {name=M7
-W=8
+W=10.67
 L=0.5
 nf=1
 mult=1
@@ -236,9 +292,9 @@ C {lab_pin.sym} 0 -270 0 1 {name=l49 sig_type=std_logic lab=RD}
 C {lab_pin.sym} 0 -210 0 1 {name=l50 sig_type=std_logic lab=RN}
 C {lab_pin.sym} -40 -240 0 0 {name=l51 sig_type=std_logic lab=VDAC}
 C {lab_pin.sym} 0 -240 0 1 {name=l52 sig_type=std_logic lab=VSS}
-T {8/0.5 = 25/0.5 x 40/125: main-pair current density} 70 -260 0 0 0.25 0.25 {}
+T {10.67/0.5 = 32/0.5 x 41.7/125: main-pair current density} 70 -260 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} -20 -100 0 0 {name=M8
-W=40
+W=41.67
 L=0.5
 nf=4
 mult=1
@@ -255,9 +311,9 @@ C {lab_pin.sym} 0 -130 0 1 {name=l53 sig_type=std_logic lab=RN}
 C {lab_pin.sym} 0 -70 0 1 {name=l54 sig_type=std_logic lab=RT}
 C {lab_pin.sym} -40 -100 0 0 {name=l55 sig_type=std_logic lab=VBC}
 C {lab_pin.sym} 0 -100 0 1 {name=l56 sig_type=std_logic lab=VSS}
-T {4 cascode units} 70 -120 0 0 0.25 0.25 {}
+T {4 cascode units of 10.42 um, inside the main tail array} 70 -120 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} -20 40 0 0 {name=M9
-W=40
+W=41.67
 L=0.5
 nf=4
 mult=1
@@ -274,7 +330,7 @@ C {lab_pin.sym} 0 10 0 1 {name=l57 sig_type=std_logic lab=RT}
 C {lab_pin.sym} 0 70 0 1 {name=l58 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} -40 40 0 0 {name=l59 sig_type=std_logic lab=VBN}
 C {lab_pin.sym} 0 40 0 1 {name=l60 sig_type=std_logic lab=VSS}
-T {4 units: 40 uA} 70 20 0 0 0.25 0.25 {}
+T {4 units of 10.42 um: 41.7 uA, inside the main tail array} 70 20 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 780 -200 0 0 {name=M10
 W=80
 L=0.5
@@ -313,53 +369,3 @@ C {lab_pin.sym} 800 -10 0 1 {name=l66 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 760 -40 0 0 {name=l67 sig_type=std_logic lab=RN}
 C {lab_pin.sym} 800 -40 0 1 {name=l68 sig_type=std_logic lab=RP}
 T {copy of M2, own n-well on RP} 870 -60 0 0 0.25 0.25 {}
-T {wire estimate} 1100 120 0 0 0.3 0.3 {}
-C {capa.sym} 1100 240 0 0 {name=CW1
-m=1
-value=3f
-footprint=1206
-device="ceramic capacitor"}
-C {lab_pin.sym} 1100 210 0 1 {name=l69 sig_type=std_logic lab=FS}
-C {lab_pin.sym} 1100 270 0 1 {name=l70 sig_type=std_logic lab=VSS}
-C {capa.sym} 1220 240 0 0 {name=CW2
-m=1
-value=5f
-footprint=1206
-device="ceramic capacitor"}
-C {lab_pin.sym} 1220 210 0 1 {name=l71 sig_type=std_logic lab=FBO}
-C {lab_pin.sym} 1220 270 0 1 {name=l72 sig_type=std_logic lab=VSS}
-C {capa.sym} 1340 240 0 0 {name=CW3
-m=1
-value=3f
-footprint=1206
-device="ceramic capacitor"}
-C {lab_pin.sym} 1340 210 0 1 {name=l73 sig_type=std_logic lab=RP}
-C {lab_pin.sym} 1340 270 0 1 {name=l74 sig_type=std_logic lab=VSS}
-C {capa.sym} 1460 240 0 0 {name=CW4
-m=1
-value=2f
-footprint=1206
-device="ceramic capacitor"}
-C {lab_pin.sym} 1460 210 0 1 {name=l75 sig_type=std_logic lab=RN}
-C {lab_pin.sym} 1460 270 0 1 {name=l76 sig_type=std_logic lab=VSS}
-C {capa.sym} 1580 240 0 0 {name=CW5
-m=1
-value=2f
-footprint=1206
-device="ceramic capacitor"}
-C {lab_pin.sym} 1580 210 0 1 {name=l77 sig_type=std_logic lab=FT}
-C {lab_pin.sym} 1580 270 0 1 {name=l78 sig_type=std_logic lab=VSS}
-C {capa.sym} 1700 240 0 0 {name=CW6
-m=1
-value=3f
-footprint=1206
-device="ceramic capacitor"}
-C {lab_pin.sym} 1700 210 0 1 {name=l79 sig_type=std_logic lab=VDAC}
-C {lab_pin.sym} 1700 270 0 1 {name=l80 sig_type=std_logic lab=VSS}
-C {capa.sym} 1820 240 0 0 {name=CW7
-m=1
-value=2f
-footprint=1206
-device="ceramic capacitor"}
-C {lab_pin.sym} 1820 210 0 1 {name=l81 sig_type=std_logic lab=VBF}
-C {lab_pin.sym} 1820 270 0 1 {name=l82 sig_type=std_logic lab=VSS}
