@@ -13,9 +13,9 @@ LEAVES     := main_pair fb_amp bias_mirror rdac6 cal_filter strongarm
 NETLISTS   := $(LEAVES:%=build/netlists/%.spice) build/netlists/balun_core.spice
 BENCHES    := ac loop startup cal system noise comparator dac
 
-.PHONY: all netlists rtl deps check main signoff pending clean layout crossings $(BENCHES)
+.PHONY: all netlists rtl deps check main signoff pending clean layout layout-plot crossings $(BENCHES)
 
-all: netlists rtl
+all: netlists rtl layout
 
 # ---------------------------------------------------------------- netlists
 
@@ -54,18 +54,28 @@ main: all
 
 # ---------------------------------------------------------------- layout
 
-MAGICRC    := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+MAGICRC        := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
 layout: build/layout/balun_core.gds
 
+# Magic exits 0 after a Tcl error in batch mode, so the GDS is checked too.
 build/layout/balun_core.gds: layout/balun_core.tcl
 	@mkdir -p build/layout
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/balun_core.tcl
+	@rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/balun_core.tcl < /dev/null > build/layout/magic.log 2>&1
+	@test -s $@ || { cat build/layout/magic.log >&2; echo "$@: not written" >&2; exit 1; }
+
+layout-plot: build/layout/balun_core.gds
+	$(KLAYOUT_PYTHON) layout/plot_layout.py
 
 # ---------------------------------------------------------------- crossings
 
+# CROSSINGS_ARGS="--cores 5-7 --schematic" pins the runs and keeps the core's schematic
+CROSSINGS_ARGS ?=
+
 crossings: all
-	$(PYTHON) benches/crossings.py
+	$(PYTHON) benches/crossings.py $(CROSSINGS_ARGS)
 
 # ---------------------------------------------------------------- checks
 

@@ -31,6 +31,63 @@ xcmph   vdd 0 fp_held fn_held comp_clk decision_held            strongarm
 Coutph  outp_held 0 {cload}
 Coutnh  outn_held 0 {cload}
 
+* ---------------------------------------------------------------- headroom copies
+* Device probes do not survive extraction, where the core's devices are
+* renumbered. Each device whose headroom is judged is repeated here with its
+* junction areas, and ideal VCVS copy the core's node voltages onto its
+* terminals, so the copy loads nothing and gives the saturation voltage.
+* A net missing from the extraction leaves its VCVS input floating and voids
+* the run.
+* main tail, lower (main_pair M4)
+Elower_d      lower_d      0  xcore.xpair.tail 0  1
+Elower_g      lower_g      0  vbn              0  1
+xtail_lower   lower_d lower_g 0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=250 nf=24
++ ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
++ pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
++ nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+
+* main tail, cascode (main_pair M3)
+Ecascode_d    cascode_d    0  xcore.src        0  1
+Ecascode_g    cascode_g    0  vbc              0  1
+Ecascode_s    cascode_s    0  xcore.xpair.tail 0  1
+xtail_cascode cascode_d cascode_g cascode_s 0 sky130_fd_pr__nfet_01v8 L=0.5 W=250 nf=24
++ ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
++ pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
++ nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+
+* SRC follower source (fb_amp M1)
+Efollower_d   follower_d   0  xcore.xfb.fs     0  1
+Efollower_g   follower_g   0  vbp              0  1
+Efollower_s   follower_s   0  vdd              0  1
+xfollower_source follower_d follower_g follower_s follower_s sky130_fd_pr__pfet_01v8 L=0.5 W=80 nf=4
++ ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
++ pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
++ nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+
+* feedback pair (fb_amp M3, M4)
+Epair_a_d     pair_a_d     0  fb               0  1
+Epair_a_g     pair_a_g     0  xcore.xfb.fs     0  1
+Epair_a_s     pair_a_s     0  xcore.xfb.ft     0  1
+xfeedback_pair_a pair_a_d pair_a_g pair_a_s 0 sky130_fd_pr__nfet_01v8 L=0.5 W=80 nf=8
++ ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
++ pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
++ nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+Epair_b_d     pair_b_d     0  xcore.xfb.fbb    0  1
+Epair_b_g     pair_b_g     0  xcore.xfb.rp     0  1
+Epair_b_s     pair_b_s     0  xcore.xfb.ft     0  1
+xfeedback_pair_b pair_b_d pair_b_g pair_b_s 0 sky130_fd_pr__nfet_01v8 L=0.5 W=80 nf=8
++ ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
++ pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
++ nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+
+* feedback tail (fb_amp M5)
+Eftail_d      ftail_d      0  xcore.xfb.ft     0  1
+Eftail_g      ftail_g      0  xcore.xfb.vbf    0  1
+xfeedback_tail ftail_d ftail_g 0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=150 nf=20
++ ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
++ pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
++ nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+
 * ---------------------------------------------------------------- trim search
 .include $ROOT/benches/lib/trim_search.inc
 
@@ -42,13 +99,17 @@ op
 let fb_error_mv = 1000 * (v(fb_held) - v(fb))
 echo "fb_hold_error_mv = $&fb_error_mv"
 
+* output common mode
+let out_cm_v = (v(outp) + v(outn)) / 2
+echo "out_cm_v = $&out_cm_v"
+
 * headroom: drain-source voltage above saturation
-let headroom_tail_lower_mv = 1000 * (abs(@m.xcore.xpair.xm4.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xcore.xpair.xm4.msky130_fd_pr__nfet_01v8[vdsat]))
-let headroom_tail_cascode_mv = 1000 * (abs(@m.xcore.xpair.xm3.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xcore.xpair.xm3.msky130_fd_pr__nfet_01v8[vdsat]))
-let headroom_follower_source_mv = 1000 * (abs(@m.xcore.xfb.xm1.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xcore.xfb.xm1.msky130_fd_pr__pfet_01v8[vdsat]))
-let headroom_feedback_pair_a_mv = 1000 * (abs(@m.xcore.xfb.xm3.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xcore.xfb.xm3.msky130_fd_pr__nfet_01v8[vdsat]))
-let headroom_feedback_pair_b_mv = 1000 * (abs(@m.xcore.xfb.xm4.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xcore.xfb.xm4.msky130_fd_pr__nfet_01v8[vdsat]))
-let headroom_feedback_tail_mv = 1000 * (abs(@m.xcore.xfb.xm5.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xcore.xfb.xm5.msky130_fd_pr__nfet_01v8[vdsat]))
+let headroom_tail_lower_mv = 1000 * (abs(@m.xtail_lower.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xtail_lower.msky130_fd_pr__nfet_01v8[vdsat]))
+let headroom_tail_cascode_mv = 1000 * (abs(@m.xtail_cascode.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xtail_cascode.msky130_fd_pr__nfet_01v8[vdsat]))
+let headroom_follower_source_mv = 1000 * (abs(@m.xfollower_source.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xfollower_source.msky130_fd_pr__pfet_01v8[vdsat]))
+let headroom_feedback_pair_a_mv = 1000 * (abs(@m.xfeedback_pair_a.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xfeedback_pair_a.msky130_fd_pr__nfet_01v8[vdsat]))
+let headroom_feedback_pair_b_mv = 1000 * (abs(@m.xfeedback_pair_b.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xfeedback_pair_b.msky130_fd_pr__nfet_01v8[vdsat]))
+let headroom_feedback_tail_mv = 1000 * (abs(@m.xfeedback_tail.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xfeedback_tail.msky130_fd_pr__nfet_01v8[vdsat]))
 let headroom_mv = headroom_tail_lower_mv
 if headroom_tail_cascode_mv < headroom_mv
   let headroom_mv = headroom_tail_cascode_mv

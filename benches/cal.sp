@@ -23,7 +23,7 @@ let fp = v(xdut.fp)
 let fn = v(xdut.fn)
 set wr_singlescale
 set wr_vecnames
-option numdgt=7
+option numdgt=12
 wrdata cal.txt vdd outp outn fp fn cal_en done comp_clk d5 d4 d3 d2 d1 d0
 .endc
 

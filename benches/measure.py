@@ -53,10 +53,23 @@ def read_table(path, needed):
     if not np.all(np.isfinite(data)):
         raise MeasureError(f"{path}: a value is not finite")
 
-    table = {name: data[:, index] for index, name in enumerate(names)}
-    if "time" in table and np.any(np.diff(table["time"]) <= 0):
-        raise MeasureError(f"{path}: time does not increase")
-    return table
+    if "time" in names:
+        data = distinct_times(path, data, names.index("time"))
+    return {name: data[:, index] for index, name in enumerate(names)}
+
+
+def distinct_times(path, data, column):
+    """wrdata can print two points a femtosecond apart at an edge with the same
+    time. Only the later of such points is kept, because the run went on from
+    it. A time that runs backwards is refused."""
+    steps = np.diff(data[:, column])
+    backwards = np.nonzero(steps < 0)[0]
+    if backwards.size:
+        raise MeasureError(f"{path}:{backwards[0] + 3}: time runs backwards")
+    data = data[np.append(steps > 0, True)]
+    if len(data) < 2:
+        raise MeasureError(f"{path}: fewer than two distinct times")
+    return data
 
 
 # ---------------------------------------------------------------- primitives

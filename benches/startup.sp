@@ -74,7 +74,7 @@ let vbp = v(xdut.vbp)
 let fbo = v(xdut.fb)
 set wr_singlescale
 set wr_vecnames
-option numdgt=7
+option numdgt=12
 let fbo_ref = v(fb_ref)
 wrdata startup.txt vdd outp outn fp fn cal_en done comp_clk d5 d4 d3 d2 d1 d0 vbn vbc vbp fbo vdd_ref vbn_ref vbc_ref vbp_ref fbo_ref
 .endc

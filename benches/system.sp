@@ -28,7 +28,7 @@ let vsig = v(sig)
 let idd = -i(vdd)
 set wr_singlescale
 set wr_vecnames
-option numdgt=7
+option numdgt=12
 wrdata system.txt vdd outp outn fp fn cal_en done comp_clk d5 d4 d3 d2 d1 d0 vsig idd
 .endc
 

@@ -110,3 +110,60 @@ magnitudes.
        run before any worst case is picked. model.gain_error_db will be the
        magnitude of the gain difference (the model is not built yet).
      - tests/test_measure.py feeds a -39.5 mV offset and expects 39.5
+
+3 Findings on the drawn core
+============================
+
+The plan for the drawn core, the model, the logic and the flow was reviewed
+against the project as built, by reading, hand calculation and short
+operating points. Each finding below was shown with a failing case. D5
+belongs to the logic bench around the model and is entered with it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - Every res_high_po instance carries one contact head (345.8 ohm um
+       over its width) besides its body, and LVS merges series pieces, so a
+       load drawn as two units would match a one-piece schematic while
+       being 14 % higher (RL 3179 ohm against 2800 at tt). The ss_cold
+       bandwidth and trim step would move by as much, unseen.
+     - serious
+     - Every resistor of the core is drawn in the schematic as the two
+       series units that the layout uses, with the unit shortened to hold
+       the value: RL as two 1.41 x 4.87 um units, RF, RD and the five tail
+       reference copies of RF as two 1.41 x 16.12 um units each.
+     - RUN_D1
+   * - D2
+     - benches/ac.sp read six device probes inside the core. Devices are
+       renumbered in the extraction, so every ac run, and with it the gain,
+       boost, bandwidth, phase and headroom rows, would have been void once
+       the core had a layout.
+     - serious
+     - Each headroom figure comes from a bench copy of the device whose
+       terminals follow the core's node voltages. No row reads a probe of a
+       device inside the core, and the nets that a figure probes (SRC,
+       TAIL, FS, FT, FBB, RP, VBF) are labelled in the layout.
+     - RUN_D2
+   * - D3
+     - The boost fault patched fb_amp.sch alone. Once every bench simulates
+       the extraction drawn by layout/balun_core.tcl, the patch no longer
+       reaches the simulation and the fault is not caught.
+     - serious
+     - The fault patches the feedback load in the schematic and in the
+       layout script together, a slip carried from one into the other.
+     - RUN_D3
+   * - D4
+     - A row of the analog configuration whose bench holds a listed cell
+       with no layout fails. Listing bias_mirror beside balun_core would
+       fail core_gain at every corner.
+     - moderate
+     - signoff/balun_core.toml lists balun_core alone, and the core bench
+       includes the bias_mirror netlist itself.
+     - RUN_D4

@@ -2,6 +2,7 @@
 # test_measure.py  known answers for the bench figures
 # ----------------------------------------------------------------------------
 import os
+import re
 import subprocess
 import sys
 
@@ -10,6 +11,8 @@ import pytest
 
 HERE = os.path.dirname(os.path.abspath(__file__))
 BENCHES = os.path.join(HERE, "..", "benches")
+CASES = os.path.join(HERE, "cases")
+NETLISTS = os.path.join(HERE, "..", "build", "netlists")
 sys.path.insert(0, BENCHES)
 
 import measure  # noqa: E402
@@ -48,12 +51,12 @@ def calibration_table(before=0.040, after=-0.0395, code=45, enable=50e-9, done=1
     return table
 
 
-def write_table(path, table):
+def write_table(path, table, digits=9):
     names = list(table)
     with open(path, "w") as handle:
         handle.write(" ".join(name if name == "time" else f"v({name})" for name in names) + "\n")
         for row in zip(*(table[name] for name in names)):
-            handle.write(" ".join(f"{value:.9e}" for value in row) + "\n")
+            handle.write(" ".join(f"{value:.{digits}e}" for value in row) + "\n")
 
 
 # ---------------------------------------------------------------- calibration
@@ -236,3 +239,107 @@ def test_short_row_fails(tmp_path):
     path.write_text("\n".join(lines) + "\n")
     with pytest.raises(measure.MeasureError, match="fields"):
         measure.read_table(str(path), measure.CAL_COLUMNS)
+
+
+# ---------------------------------------------------------------- time stamps
+
+EDGE = 1.6516725e-06
+
+
+def test_repeated_stamp_keeps_the_later_point():
+    table = measure.read_table(os.path.join(CASES, "repeated_stamp.txt"), ["time", "comp_clk", "d0"])
+    assert len(table["time"]) == 6
+    at_edge = table["time"] == EDGE
+    assert list(table["comp_clk"][at_edge]) == [1.8]
+    assert list(table["d0"][at_edge]) == [0.0]
+
+
+@pytest.mark.parametrize("name, edge", [("comp_clk", "rise"), ("d0", "fall")])
+def test_edge_through_a_repeated_stamp(name, edge):
+    table = measure.read_table(os.path.join(CASES, "repeated_stamp.txt"), ["time", name])
+    when = measure.crossing(table["time"], table[name], 0.9, edge)
+    assert when == pytest.approx(1.651e-06 + 0.5 * (EDGE - 1.651e-06), abs=1e-13)
+
+
+def test_time_that_runs_backwards_fails():
+    with pytest.raises(measure.MeasureError, match=r"backwards_time.txt:6: time runs backwards"):
+        measure.read_table(os.path.join(CASES, "backwards_time.txt"), ["time", "comp_clk"])
+
+
+def calibration_with_repeated_stamp(enable=100e-9, done=1.8e-6):
+    """The point just after done's edge lies 0.3 fs after the one before it,
+    which seven digits print as the same time, as wrdata did."""
+    table = calibration_table(enable=enable, done=done)
+    index = int(np.argmin(np.abs(table["time"] - done)))
+    table["time"][index] = done + 3e-16
+    for name, column in table.items():
+        before = done if name == "time" else column[index - 1]
+        table[name] = np.insert(column, index, before)
+    return table
+
+
+def test_calibration_through_a_repeated_stamp(tmp_path):
+    write_table(tmp_path / "cal.txt", calibration_with_repeated_stamp(), digits=7)
+    lines = (tmp_path / "cal.txt").read_text().splitlines()
+    assert len({line.split()[0] for line in lines[1:]}) == len(lines) - 2
+    result = subprocess.run([sys.executable, os.path.join(BENCHES, "measure.py"), "cal", str(tmp_path)],
+                            capture_output=True, text=True, check=True)
+    figures = dict(line.split(" = ") for line in result.stdout.splitlines())
+    assert float(figures["cal_time_us"]) == pytest.approx(1.7, abs=1e-4)
+    assert float(figures["offset_mv"]) == pytest.approx(39.5, abs=0.01)
+
+
+def test_calibration_with_time_running_backwards_fails(tmp_path):
+    table = calibration_table()
+    table["time"][[900, 901]] = table["time"][[901, 900]]
+    write_table(tmp_path / "cal.txt", table)
+    result = subprocess.run([sys.executable, os.path.join(BENCHES, "measure.py"), "cal", str(tmp_path)],
+                            capture_output=True, text=True)
+    assert result.returncode != 0
+    assert "cal.txt:903: time runs backwards" in result.stderr
+    assert "offset_mv" not in result.stdout
+
+
+def test_table_of_one_time_fails(tmp_path):
+    table = calibration_table(stop=20e-9)
+    table["time"][:] = 5e-9
+    write_table(tmp_path / "cal.txt", table)
+    with pytest.raises(measure.MeasureError, match="fewer than two distinct times"):
+        measure.read_table(str(tmp_path / "cal.txt"), measure.CAL_COLUMNS)
+
+
+# ---------------------------------------------------------------- headroom copies
+
+def instances(path):
+    """Kit device instances of a netlist or deck, by lower-case name: model and parameters."""
+    with open(path) as handle:
+        text = handle.read().replace("\n+", " ")
+    found = {}
+    for line in text.splitlines():
+        words = line.split()
+        if not words or words[0][0] not in "xX":
+            continue
+        model = next((word for word in words if word.startswith("sky130_fd_pr__")), None)
+        if model:
+            parameters = dict((key.lower(), value) for key, value in re.findall(r"(\w+)=('[^']*'|\S+)", line))
+            found[words[0].lower()] = (model, parameters)
+    return found
+
+
+@pytest.mark.parametrize("copy, netlist, device", [
+    ("xtail_lower", "main_pair", "xm4"),
+    ("xtail_cascode", "main_pair", "xm3"),
+    ("xfollower_source", "fb_amp", "xm1"),
+    ("xfeedback_pair_a", "fb_amp", "xm3"),
+    ("xfeedback_pair_b", "fb_amp", "xm4"),
+    ("xfeedback_tail", "fb_amp", "xm5"),
+])
+def test_headroom_copy_matches_its_device(copy, netlist, device):
+    copies = instances(os.path.join(BENCHES, "ac.sp"))
+    schematic = instances(os.path.join(NETLISTS, f"{netlist}.spice"))
+    assert copies[copy] == schematic[device]
+
+
+def test_dac_load_matches_the_replica():
+    load = instances(os.path.join(BENCHES, "dac.sp"))["xload"]
+    assert load == instances(os.path.join(NETLISTS, "fb_amp.spice"))["xm7"]

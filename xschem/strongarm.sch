@@ -19,6 +19,10 @@ T {W/L 1/0.15: reset of outputs
 and inner nodes while CLK is low} 40 -740 0 0 0.25 0.25 {}
 T {W/L 2/1: a weak tail keeps the pair near weak
 inversion, which raises its gain over the latch} 620 -200 0 0 0.25 0.25 {}
+T {W/L 1/0.15: holds TAIL at VDD while CLK is low.
+Left floating, TAIL crept up through the pair in
+subthreshold and fed charge that depends on the input
+back into the filter until the next decision} 1080 -300 0 0 0.25 0.25 {}
 T {local clock drive with sharp edges} 220 -130 0 0 0.25 0.25 {}
 T {buf_1 on both outputs: each side sees the same
 load whatever state the NAND latch holds} 1320 -700 0 0 0.25 0.25 {}
@@ -236,6 +240,24 @@ C {devices/lab_pin.sym} 1020 -450 0 0 {name=l43 lab=VDD}
 C {devices/lab_pin.sym} 1060 -420 0 1 {name=l44 lab=CLKI}
 C {devices/lab_pin.sym} 1020 -390 0 0 {name=l45 lab=Q}
 C {devices/lab_pin.sym} 1020 -420 0 0 {name=l46 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 1040 -240 0 1 {name=M12
+W=1
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1020 -270 0 0 {name=l75 lab=VDD}
+C {devices/lab_pin.sym} 1060 -240 0 1 {name=l76 lab=CLKI}
+C {devices/lab_pin.sym} 1020 -210 0 0 {name=l77 lab=TAIL}
+C {devices/lab_pin.sym} 1020 -240 0 0 {name=l78 lab=VDD}
 C {sky130_stdcells/buf_1.sym} 1400 -600 0 0 {name=xset
 VGND=VSS
 VNB=VSS
