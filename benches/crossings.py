@@ -3,19 +3,21 @@
 # crossings.py  block benches at the range crossings
 # ----------------------------------------------------------------------------
 """Runs the shortest bench of each block at every crossing of the
-configuration signoff/crossings/crossings.toml, one signoff command at a
-time, and writes doc/crossings.rst.
+configuration signoff/crossings/crossings.toml and writes doc/crossings.rst.
 
-    python3 benches/crossings.py [--cores 5-7] [--schematic] [--bench ac,loop] [--corner slow_hot]
+    python3 benches/crossings.py [--cores 5-7] [--jobs 3] [--schematic] [--bench ac,loop] [--corner slow_hot]
+
+Each run has its own folder under build/crossings and one core (signoff sim
+-j 1); --jobs runs that many of them at once.
 """
 
 import argparse
+import concurrent.futures
 import datetime
 import fnmatch
 import math
 import os
 import re
-import resource
 import subprocess
 import sys
 import textwrap
@@ -242,21 +244,25 @@ def run_one(bench, corner, samples, cores, schematic):
     run = Run(bench.name, corner)
     out = f"{OUT}/{bench.name}.{corner}"
     command = [SIGNOFF, "sim", CONFIG, bench.name, "--corner", corner, "--out", out,
-               "--samples", str(samples)]
+               "--samples", str(samples), "-j", "1"]
     if schematic:
         command.append("--schematic")
     if cores:
         command = ["taskset", "-c", cores] + command
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    # The CPU time is read from the child itself, because runs overlap.
+    command = ["/usr/bin/time", "-f", "cpu_seconds=%U+%S"] + command
     start = time.monotonic()
     try:
         done = subprocess.run(command, capture_output=True, text=True)
     except OSError as error:
         run.state, run.reason = "failed", f"{command[0]}: {error.strerror}"
         return run
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
     run.wall_s = time.monotonic() - start
-    run.cpu_s = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    used = re.findall(r"^cpu_seconds=([\d.]+)\+([\d.]+)$", done.stderr, re.MULTILINE)
+    if not used:
+        run.state, run.reason = "failed", "no CPU time from /usr/bin/time"
+        return run
+    run.cpu_s = float(used[-1][0]) + float(used[-1][1])
 
     os.makedirs(f"{OUT}/logs", exist_ok=True)
     with open(f"{OUT}/logs/{bench.name}.{corner}.txt", "w") as handle:
@@ -385,7 +391,7 @@ def provenance():
     }
 
 
-def write_document(crossings, runs, limits, run_facts, netlists):
+def write_document(crossings, runs, limits, run_facts, netlists, elapsed_s):
     names = [corner["name"] for corner in crossings]
     lines = [
         "=" * 40, "rusty-splitter crossings", "=" * 40, "",
@@ -420,7 +426,6 @@ def write_document(crossings, runs, limits, run_facts, netlists):
         f"bench{'es' * (len(sampled) > 1)} ran the mismatch samples of {'their' if len(sampled) > 1 else 'its'} "
         "rows, and every other bench the nominal sample.")
     cpu = sum(run.cpu_s for run in runs)
-    wall = sum(run.wall_s for run in runs)
     facts = [["Item", "Value"],
              ["signoff", run_facts["signoff"]],
              ["ngspice", run_facts["ngspice"]],
@@ -429,7 +434,7 @@ def write_document(crossings, runs, limits, run_facts, netlists):
              ["Extracted", ", ".join(kinds["extracted"]) or "none"],
              ["Schematic", ", ".join(kinds["schematic"]) or "none"],
              ["Runs", f"{sum(run.state == 'run' for run in runs)} of {len(runs)} completed"],
-             ["Time", f"{cpu / 60:.1f} CPU minutes, {wall / 60:.1f} minutes elapsed"]]
+             ["Time", f"{cpu / 60:.1f} CPU minutes, {elapsed_s / 60:.1f} minutes elapsed"]]
     lines += rst_table(facts, [25, 75])
 
     lines += section("3", "Figures")
@@ -511,6 +516,7 @@ def write_document(crossings, runs, limits, run_facts, netlists):
 def main(argv):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--cores", help="CPU list for taskset, for instance 5-7")
+    parser.add_argument("--jobs", type=int, default=1, help="runs at once, each on one core")
     parser.add_argument("--schematic", action="store_true", help="simulate schematics where a cell has a layout")
     parser.add_argument("--bench", help="only these benches, with commas between them")
     parser.add_argument("--corner", help="only these crossings, with commas between them")
@@ -528,7 +534,7 @@ def main(argv):
         raise SystemExit(f"unknown bench or crossing: {', '.join(unknown)}")
     run_facts = provenance()
 
-    runs = []
+    runs, pending = [], []
     for bench in BENCHES:
         for corner in corners:
             if bench.name not in chosen:
@@ -539,13 +545,21 @@ def main(argv):
                                 f"the configuration has no bench {bench.name}"))
                 continue
             samples = samples_of(chain, bench.name) if bench.sampled else 0
-            run = run_one(bench, corner, samples, args.cores, args.schematic)
-            print(f"{bench.name:11} {corner:26} {run.state:8} {run.cpu_s:6.1f} s  {run.reason}",
+            runs.append(None)
+            pending.append((len(runs) - 1, bench, corner, samples))
+
+    start = time.monotonic()
+    with concurrent.futures.ThreadPoolExecutor(max_workers=max(1, args.jobs)) as pool:
+        futures = {pool.submit(run_one, bench, corner, samples, args.cores, args.schematic): index
+                   for index, bench, corner, samples in pending}
+        for future in concurrent.futures.as_completed(futures):
+            run = runs[futures[future]] = future.result()
+            print(f"{run.bench:11} {run.corner:26} {run.state:8} {run.cpu_s:6.1f} s  {run.reason}",
                   flush=True)
-            runs.append(run)
 
     misses, failed = write_document([corner for corner in crossings if corner["name"] in corners],
-                                    runs, limits, run_facts, netlists_of(chain, args.schematic))
+                                    runs, limits, run_facts, netlists_of(chain, args.schematic),
+                                    time.monotonic() - start)
     binding = [miss for miss in misses if not (miss[4] and miss[4].stretch)]
     print(f"{DOCUMENT}: {len(binding)} misses, {len(failed)} runs or figures without a value")
     return 1 if binding or failed else 0

@@ -6,7 +6,7 @@ balun_core main pair and feedback amplifier
 
 main_pair is a resistor-loaded NMOS pair. IN drives M1, whose drain is OUTN,
 and FBI drives M2, whose drain is OUTP, so V(OUTP) - V(OUTN) rises with IN.
-The coupled source (SRC) sits on a cascoded tail of 25 NMOS units (250 uA),
+The coupled source (SRC) sits on a cascoded tail of 24 NMOS units (250 uA),
 with the lower device on VBN and the cascode on VBC.
 
 fb_amp holds the rest of the common-mode loop. A PMOS source follower (M2,
@@ -19,13 +19,13 @@ one inversion.
 
 The second gate of the feedback pair is driven from VDAC through a replica
 of the same two level shifts. M7 is an NMOS follower at the main-pair current
-density (W scaled by 40/125, same L), sunk by four cascoded units, and its
-drain resistor R3 drops the same 0.35 V as RL so that its drain-source voltage
-also matches. M11 copies the SRC follower. The two shifts cancel, so the DAC
+density (W scaled by 41.7/125, same L), sunk by four cascoded units, and its
+drain resistor R3 drops about the same 0.35 V as RL (0.33 V), so that its
+drain-source voltage also matches. M11 copies the SRC follower. The two shifts cancel, so the DAC
 null sits near 1.2 V at every corner.
 
-The feedback tail (M5, 15 units wide) is not biased from VBN. It mirrors 5:1
-a diode (M6, three units) fed through five series copies of RF, so the tail
+The feedback tail (M5, 20 fingers) is not biased from VBN. It mirrors 5:1
+a diode (M6, four fingers of the same width) fed through five series copies of RF, so the tail
 carries (VDD - VBF) / RF and the drop across RF is (VDD - VBF) / 2. The
 resistor corner then cancels in the DAC null and half of a supply change
 reaches FBO, and the null no longer depends on the bias current. The
@@ -58,32 +58,43 @@ VDAC drives the gate of M7 only. VBN, VBC and VBP drive gates only.
 3 Devices
 ---------
 
-The sizes and the reason for each are listed below.
+The sizes and the reason for each are listed below, as drawn (the schematic
+carries the same reason beside each device). Every resistor is two series
+units of the 1.41 um res_high_po, as in the layout, with the unit length
+shortened to hold the value with both contact heads (design review, finding
+D1). The finger counts are even for the common-centroid and interleaved
+arrays of the layout.
 
-=================== =========================== =============================================
-Device              Size                        Reason
-=================== =========================== =============================================
-main_pair M1, M2    nfet W 25, L 0.5, nf 3      gm 1.63 mS at 125 uA (tt)
-main_pair R1, R2    res_high_po W 1, L 7.45     2.80 kOhm, output common mode VDD - 0.35 V
-main_pair M3, M4    nfet W 250, L 0.5, nf 25    25 cascode and 25 lower units, 250 uA
-fb_amp M2, M11      pfet W 80, L 0.5, nf 4      weak inversion at 40 uA, n-well on source
-fb_amp M1, M10      pfet W 80, L 0.5, nf 4      four VBP units, 40 uA
-fb_amp M3, M4       nfet W 80, L 0.5, nf 8      gm 1.50 mS at 73 uA, A = gm RF / 2 = 6.0
-fb_amp R1, R2       res_high_po W 1, L 23.4     8.0 kOhm, FBO at 1.2 V at tt
-fb_amp M5           nfet W 150, L 0.5, nf 15    tail, 5 x the reference, 145 uA at tt
-fb_amp M6           nfet W 30, L 0.5, nf 3      reference diode
-fb_amp R4 to R8     res_high_po W 1, L 23.4     five copies of R1, reference resistor
-fb_amp M7           nfet W 8, L 0.5, nf 1       main-pair density at 40 uA
-fb_amp R3           res_high_po W 1, L 25.76    8.75 kOhm, M7 drain at the main-pair level
-fb_amp M8, M9       nfet W 40, L 0.5, nf 4      four cascode and four lower units, 40 uA
-CW*                 2 to 5 fF                   wire estimate on each routed net
-=================== =========================== =============================================
+=================== ================================ =============================================
+Device              Size                             Reason
+=================== ================================ =============================================
+main_pair M1, M2    nfet W 32, L 0.5, nf 4           gm 1.8 mS at 125 uA, 8 um fingers for ABBA
+main_pair R1, R2    2 x res_high_po 1.41 x 4.87      2.80 kOhm, output common mode VDD - 0.35 V
+main_pair M3, M4    nfet W 250, L 0.5, nf 24         24 cascode and 24 lower units, 250 uA
+fb_amp M2, M11      pfet W 80, L 0.5, nf 4           weak inversion at 40 uA, n-well on source
+fb_amp M1, M10      pfet W 80, L 0.5, nf 4           four VBP units, 40 uA
+fb_amp M3, M4       nfet W 80, L 0.5, nf 8           gm 1.50 mS at 73 uA, A = gm RF / 2 = 6.0
+fb_amp R1, R2       2 x res_high_po 1.41 x 16.12     8.0 kOhm, FBO at 1.2 V at tt
+fb_amp M5           nfet W 150, L 0.5, nf 20         tail, 5 x the reference, 145 uA at tt
+fb_amp M6           nfet W 30, L 0.5, nf 4           reference diode, middle of the tail array
+fb_amp R4 to R8     2 x res_high_po 1.41 x 16.12     five copies of RF, reference resistor
+fb_amp M7           nfet W 10.67, L 0.5, nf 1        main-pair density at 41.7 uA
+fb_amp R3           2 x res_high_po 1.41 x 16.12     8.0 kOhm, M7 drain near the main-pair level
+fb_amp M8, M9       nfet W 41.67, L 0.5, nf 4        four units of the main tail array, 41.7 uA
+=================== ================================ =============================================
+
+The drawn blocks carry no wire estimates: the extraction of the layout
+brings the wiring (layout-balun-core).
 
 4 Performance
 -------------
 
-The figures come from ngspice runs of the schematic netlists (kit junction
-areas, wire estimates) with 250 fF on each output. The testbench biases the
+The figures of this section are those of the first cut (one-piece resistors,
+odd finger counts, wire estimates), kept as the record of its design. The
+figures of the drawn core over the corners and the crossings are in the
+README and in the crossings table. They came from ngspice runs of the
+schematic netlists (kit junction areas, wire estimates) with 250 fF on each
+output. The testbench biases the
 core with ideal copies of the units (a 10 uA unit pair whose lower device is
 held at 0.135 V, a 10 uA PMOS diode), drives IN at 1.2 V through 50 Ohm and
 joins FBO to FBI. VDAC comes from an ideal source set by a 24-step bisection
