@@ -139,7 +139,10 @@ belongs to the logic bench around the model and is entered with it.
        series units that the layout uses, with the unit shortened to hold
        the value: RL as two 1.41 x 4.87 um units, RF, RD and the five tail
        reference copies of RF as two 1.41 x 16.12 um units each.
-     - RUN_D1
+     - ``signoff run signoff/balun_core.toml`` (signoff 1.6c,
+       2026-12-24, commit 318366d): LVS matches 35 devices and 11 ports, and
+       core_gain on the extraction is 18.12, 20.10 and 16.04 dB at tt,
+       ss_cold and ff_hot.
    * - D2
      - benches/ac.sp read six device probes inside the core. Devices are
        renumbered in the extraction, so every ac run, and with it the gain,
@@ -150,7 +153,11 @@ belongs to the logic bench around the model and is entered with it.
        terminals follow the core's node voltages. No row reads a probe of a
        device inside the core, and the nets that a figure probes (SRC,
        TAIL, FS, FT, FBB, RP, VBF) are labelled in the layout.
-     - RUN_D2
+     - ``signoff run signoff/rusty_splitter.toml`` (signoff 1.6c,
+       2026-12-24, commit 318366d) on the extracted core against ``signoff
+       sim signoff/rusty_splitter.toml ac --schematic`` of the same commit:
+       at tt the six headroom figures differ by at most 0.26 mV (least
+       headroom 56.70 mV in both).
    * - D3
      - The boost fault patched fb_amp.sch alone. Once every bench simulates
        the extraction drawn by layout/balun_core.tcl, the patch no longer
@@ -158,7 +165,9 @@ belongs to the logic bench around the model and is entered with it.
      - serious
      - The fault patches the feedback load in the schematic and in the
        layout script together, a slip carried from one into the other.
-     - RUN_D3
+     - ``signoff run signoff/rusty_splitter.toml`` (signoff 1.6c,
+       2026-12-24, commit 318366d): the fault short_feedback_load is caught
+       by the boost row, 0.0008 to 0.0032 dB against at least 3.
    * - D4
      - A row of the analog configuration whose bench holds a listed cell
        with no layout fails. Listing bias_mirror beside balun_core would
@@ -166,4 +175,6 @@ belongs to the logic bench around the model and is entered with it.
      - moderate
      - signoff/balun_core.toml lists balun_core alone, and the core bench
        includes the bias_mirror netlist itself.
-     - RUN_D4
+     - ``signoff run signoff/balun_core.toml`` (signoff 1.6c,
+       2026-12-24, commit 318366d): SIGNOFF PASS, core_gain met at the three
+       corners with bias_mirror included by the bench.

@@ -26,41 +26,69 @@ comparator that reads the RC-filtered output.
 ## Results
 
 The table below gives each row of the specification from the sign-off run
-`signoff run signoff/rusty_splitter.toml` (signoff 1.6c) of 2026-12-24 on
-the schematic netlists, with junction areas and estimated wire loads. The
-worst value over the three corners is given, with the corner where it falls.
-Offset rows hold 20 mismatch samples at each corner.
+`signoff run signoff/rusty_splitter.toml` (signoff 1.6c) of 2026-12-24 at
+commit 318366d. balun_core is simulated from its layout: Magic extracts
+layout/balun_core.tcl's drawing with its wiring capacitance, and every bench
+that holds the core includes that netlist. The blocks not yet drawn
+(bias_mirror, rdac6, cal_filter, strongarm and the logic's standard cells)
+are simulated from their schematics, so the sign-off table labels these mixed
+decks "on the schematic". The Netlist column says which the figure depends
+on. Offset rows hold 20 mismatch samples at each corner, and the worst sample
+is given.
 
-| Row | Limit | tt | ss_cold | ff_hot | Status |
+| Row | Limit | tt | ss_cold | ff_hot | Netlist | Status |
+|---|---|---|---|---|---|---|
+| Conversion gain at 10 MHz (ac), dB | 12 min | 17.65 | 19.48 | 15.72 | extracted core | met |
+| Gain boost over the held pair (ac), dB | 3 min | 4.57 | 4.60 | 4.51 | extracted core | met |
+| -3 dB bandwidth (ac), MHz | 100 min | 126.7 | 118.7 | 134.6 | extracted core | met |
+| Phase of OUTP against OUTN at 50 MHz (ac), deg | 180 +- 5 | 178.7 | 178.7 | 178.6 | extracted core | met |
+| Phase margin of the tail loop (loop), deg | 45 min | 102.6 | 101.0 | 106.1 | extracted core | met |
+| Settling after the supply ramp (startup), us | 1 max | 0.317 | 0.333 | 0.306 | extracted core | met |
+| Offset after calibration, worst of 20 samples (cal), mV | 25 max | 12.8 | 17.1 | 10.1 | extracted core | met |
+| Offset before calibration, worst of 20 samples (cal), mV | reported | 83.3 | 72.1 | 92.5 | extracted core | reported |
+| Calibration time (cal), us | 2 max | 1.58 | 1.58 | 1.58 | extracted core | met |
+| Whole circuit, gain of a 10 MHz tone (system), dB | 12 min | 17.64 | 19.47 | 15.71 | extracted core | met |
+| Supply power after calibration (system), mW | 2 max at tt | 1.06 | | | extracted core | met |
+| Input-referred noise at 1 MHz (noise, stretch), nV/rtHz | 8 max | 44.1 | 42.1 | 46.5 | extracted core | missed |
+| Model agreement, HD3, logic bench, reset test, flow | | | | | | not built yet |
+
+The project's own rows, from the same run:
+
+| Row | Limit | tt | ss_cold | ff_hot | Netlist |
 |---|---|---|---|---|---|
-| Conversion gain at 10 MHz (ac) | 12 dB min | 16.85 | 18.71 | 14.88 | met on the schematic |
-| Gain boost over the held pair (ac) | 3 dB min | 4.57 | 4.57 | 4.47 | met |
-| -3 dB bandwidth (ac) | 100 MHz min | 142.8 | 134.0 | 152.3 | met on the schematic |
-| Phase of OUTP against OUTN at 50 MHz (ac) | 180 +- 5 deg | 178.9 | 179.0 | 178.8 | met |
-| Phase margin of the tail loop (loop) | 45 deg min | 100.4 | 97.5 | 104.5 | met |
-| Settling after the supply ramp (startup) | 1 us max | 0.31 | 0.33 | 0.30 | met |
-| Offset after calibration, worst of 20 samples (cal) | 25 mV max | 13.0 | 16.4 | 9.4 | met |
-| Offset before calibration, worst of 20 samples (cal) | reported | 75.4 | 72.9 | 88.3 | reported |
-| Calibration time (cal) | 2 us max | 1.58 | 1.58 | 1.58 | met |
-| Whole circuit, gain of a 10 MHz tone (system) | 12 dB min | 16.81 | 18.66 | 14.86 | met |
-| Supply power after calibration (system) | 2 mW max at tt | 1.06 | 0.94 | 1.19 | met |
-| Input-referred noise at 1 MHz (noise, stretch) | 8 nV/rtHz max | 46.2 | 44.0 | 48.6 | missed |
-| Model agreement, HD3, logic bench, reset test, flow | | | | | not built yet |
+| Comparator input-referred offset, 3 sigma of 20 samples, mV | 3.5 max | 2.45 | 2.15 | 2.84 | schematic (strongarm) |
+| Comparator input at each clock edge, worst of 20 samples, mV | 1 max | 0.20 | 0.63 | 0.08 | extracted core |
+| Least headroom of the main tail, SRC follower and feedback pair and tail, mV | 0 min | 56.7 | 68.5 | 38.1 | extracted core |
+| rdac6 steps at or below zero | 0 max | 0 | 0 | 0 | schematic (rdac6) |
+| rdac6 largest DNL, LSB | 0.5 max | 1.0e-5 | 8.4e-6 | 1.3e-4 | schematic (rdac6) |
 
-The project adds rows of its own, from the same run: the comparator's
-input-referred offset (2.90 mV at 3 sigma at worst, limit 3.5 mV), the
-settling of the comparator input at each clock edge (0.80 mV at worst,
-limit 1 mV), and the least headroom of the main tail, the SRC follower's
-source and the feedback pair and tail (37.8 mV at ff_hot, limit 0 mV).
-The trim code lands on 25 to 33 at tt, 28 to 36 at ss_cold and 22 to 30 at
-ff_hot over the samples. signoff/pending lists every row and part not met or
-not built, with its reason.
+signoff/pending lists every row and part not met or not built, with its
+reason. doc/crossings.rst gives the block benches at the eight crossings of
+the specification's ranges on the extracted core; every figure there meets
+its limit, the least bandwidth being 104.1 MHz at ss, 1.71 V, 105 C with
+high resistors.
+
+### Drawn core
+
+![balun_core as drawn](doc/plots/balun_core_layout.png)
+
+balun_core (main_pair and fb_amp) is drawn by layout/balun_core.tcl with the
+kit's device generators: the main pair common-centroid with its replica, the
+tail units in one array, the followers each in their own n-well, the
+feedback pair ABBA, the resistor groups interleaved with dummies, and guard
+rings round each group. The run `signoff run signoff/balun_core.toml`
+(signoff 1.6c, 2026-12-24, commit 318366d) ends SIGNOFF PASS: DRC in KLayout
+and Magic, LVS, extraction, and core_gain of 18.12, 20.10 and 16.04 dB at
+tt, ss_cold and ff_hot on the extraction; its planted layout fault is caught
+by LVS. The core's area is 4986.5 um^2 (balun_core.area_um2) and its
+extracted wiring capacitance 459.4 fF (balun_core.wiring_fF).
 
 ## Set-up and use
 
 The machine needs the SKY130 PDK under `$PDK_ROOT`, xschem, ngspice with
-XSPICE and its Icarus bridge (ivlng), Icarus Verilog, Python 3 with pip, and
-`signoff`, the project's sign-off tool. Only a run whose last line reads
+XSPICE and its Icarus bridge (ivlng), Icarus Verilog, Magic, Python 3 with
+pip, and `signoff`, the project's sign-off tool; the layout picture needs
+KLayout's Python module (`$PYTHON_EXE`). Only a run whose last line reads
 SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failing item is on
 the pending list.
 
@@ -75,8 +103,13 @@ the unit tests of the measurement code and the RTL testbench of sar_cal.
 
     make check
 
-`make ac CORNER=ss_cold` (and loop, startup, cal, system, noise, comparator)
-runs one bench at one corner. `.ci/run` builds from scratch, runs the tests,
+`make ac CORNER=ss_cold` (and loop, startup, cal, system, noise, comparator,
+dac) runs one bench at one corner. `make layout` draws balun_core into
+build/layout/balun_core.gds, and `make layout-plot` redraws
+doc/plots/balun_core_layout.png from it. `make crossings` runs the block
+benches at the crossings of the ranges, outside CI, and writes
+doc/crossings.rst (`CROSSINGS_ARGS="--cores 0-5 --jobs 6"` spreads the runs
+over six cores). `.ci/run` builds from scratch, runs the tests,
 runs `signoff run` on each configuration in signoff/ and prints
 signoff/pending.
 
@@ -87,7 +120,8 @@ signoff/pending.
 | xschem/ | leaf schematics and symbols; gen_rdac6.py types out rdac6.sch |
 | spice/ | balun_core and rusty_splitter, hand-written |
 | rtl/ | sar_cal.sv and its d_cosim shell |
-| benches/ | ngspice decks, their shared pieces in lib/, and measure.py |
-| signoff/ | the configuration, the copied limits and the pending list |
+| benches/ | ngspice decks, their shared pieces in lib/, measure.py and crossings.py |
+| layout/ | the Magic script of balun_core and its plot script |
+| signoff/ | the configurations, the copied limits, the crossings and the pending list |
 | tests/ | pytest of measure.py, the RTL testbench, planted faults |
-| doc/ | design review and design notes |
+| doc/ | design review, crossings table, design notes and plots |
