@@ -28,3 +28,9 @@ loop. A shorter filter would remove most of it, but the filter also loads
 the core outputs. A 0.69/20 resistor in place of 0.69/28 brought the error
 to 0.24 mV and lowered the bandwidth at slow_hot from 116.9 to 95.3 MHz, so
 the filter was left as it was.
+
+The figures above come from ``signoff sim signoff/crossings/crossings.toml``
+runs of the cal, comparator and ac benches on the schematic core (signoff
+1.6c, 2026-12-24), on the working tree that was then committed as b619d30.
+On the extracted core, doc/crossings.rst gives 0.78 mV at
+fast_high_passives, the largest of the eight crossings.
