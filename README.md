@@ -56,7 +56,7 @@ The project's own rows, from the same run:
 
 | Row | Limit | tt | ss_cold | ff_hot | Netlist |
 |---|---|---|---|---|---|
-| Comparator input-referred offset, 3 sigma of 20 samples, mV | 3.5 max | 2.45 | 2.15 | 2.84 | schematic (strongarm) |
+| Comparator input-referred offset, larger of mean +- 3 sigma of 20 samples, mV | 3.5 max | 2.45 | 2.15 | 3.07 | schematic (strongarm) |
 | Comparator input at each clock edge, worst of 20 samples, mV | 1 max | 0.20 | 0.63 | 0.08 | extracted core |
 | Least headroom of the main tail, SRC follower and feedback pair and tail, mV | 0 min | 56.7 | 68.5 | 38.1 | extracted core |
 | rdac6 steps at or below zero | 0 max | 0 | 0 | 0 | schematic (rdac6) |
