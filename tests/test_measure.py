@@ -197,17 +197,21 @@ def test_moving_twin_fails():
 
 # ---------------------------------------------------------------- reading
 
+def run_measure(bench, folder, check=False):
+    """benches/measure.py as a bench's post step runs it."""
+    return subprocess.run([sys.executable, os.path.join(BENCHES, "measure.py"), bench, str(folder)],
+                          capture_output=True, text=True, check=check)
+
+
 def test_table_round_trip_and_command(tmp_path):
     write_table(tmp_path / "cal.txt", calibration_table(after=-0.0395))
-    result = subprocess.run([sys.executable, os.path.join(BENCHES, "measure.py"), "cal", str(tmp_path)],
-                            capture_output=True, text=True, check=True)
+    result = run_measure("cal", tmp_path, check=True)
     assert "offset_mv = 39.5" in result.stdout
     assert "code = 45" in result.stdout
 
 
 def test_missing_table_fails_with_a_clear_error(tmp_path):
-    result = subprocess.run([sys.executable, os.path.join(BENCHES, "measure.py"), "cal", str(tmp_path)],
-                            capture_output=True, text=True)
+    result = run_measure("cal", tmp_path)
     assert result.returncode != 0
     assert "no such table" in result.stderr
     assert "offset_mv" not in result.stdout
@@ -282,8 +286,7 @@ def test_calibration_through_a_repeated_stamp(tmp_path):
     write_table(tmp_path / "cal.txt", calibration_with_repeated_stamp(), digits=7)
     lines = (tmp_path / "cal.txt").read_text().splitlines()
     assert len({line.split()[0] for line in lines[1:]}) == len(lines) - 2
-    result = subprocess.run([sys.executable, os.path.join(BENCHES, "measure.py"), "cal", str(tmp_path)],
-                            capture_output=True, text=True, check=True)
+    result = run_measure("cal", tmp_path, check=True)
     figures = dict(line.split(" = ") for line in result.stdout.splitlines())
     assert float(figures["cal_time_us"]) == pytest.approx(1.7, abs=1e-4)
     assert float(figures["offset_mv"]) == pytest.approx(39.5, abs=0.01)
@@ -293,8 +296,7 @@ def test_calibration_with_time_running_backwards_fails(tmp_path):
     table = calibration_table()
     table["time"][[900, 901]] = table["time"][[901, 900]]
     write_table(tmp_path / "cal.txt", table)
-    result = subprocess.run([sys.executable, os.path.join(BENCHES, "measure.py"), "cal", str(tmp_path)],
-                            capture_output=True, text=True)
+    result = run_measure("cal", tmp_path)
     assert result.returncode != 0
     assert "cal.txt:903: time runs backwards" in result.stderr
     assert "offset_mv" not in result.stdout
