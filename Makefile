@@ -13,9 +13,9 @@ LEAVES     := main_pair fb_amp bias_mirror rdac6 cal_filter strongarm
 NETLISTS   := $(LEAVES:%=build/netlists/%.spice) build/netlists/balun_core.spice
 BENCHES    := ac loop startup cal system noise comparator dac
 
-.PHONY: all netlists rtl deps check main signoff pending clean layout layout-plot crossings $(BENCHES)
+.PHONY: all netlists rtl model deps check main signoff pending clean layout layout-plot crossings $(BENCHES)
 
-all: netlists rtl layout
+all: netlists rtl model layout
 
 # ---------------------------------------------------------------- netlists
 
@@ -43,6 +43,14 @@ build/rtl/sar_cal_cosim.vvp: rtl/sar_cal_cosim.sv rtl/sar_cal.sv
 build/rtl/sar_cal_tb.vvp: tests/rtl/sar_cal_tb.sv rtl/sar_cal.sv
 	@mkdir -p build/rtl
 	iverilog -g2012 -s sar_cal_tb -o $@ $^
+
+# ---------------------------------------------------------------- model
+
+model: build/model/rusty_splitter.osdi
+
+build/model/rusty_splitter.osdi: model/rusty_splitter.va
+	@mkdir -p build/model
+	openvaf $< -o $@
 
 # ---------------------------------------------------------------- benches
 
@@ -76,6 +84,27 @@ CROSSINGS_ARGS ?=
 
 crossings: all
 	$(PYTHON) benches/crossings.py $(CROSSINGS_ARGS)
+
+# ---------------------------------------------------------------- flow
+
+.PHONY: flow
+
+flow:
+	env -u SIGNOFF_DIR $(PYTHON) flow/run_flow.py
+
+# ---------------------------------------------------------------- logic bench and reset test
+
+.PHONY: logic reset-test
+
+logic: rtl model
+	$(SIGNOFF) sim $(CONFIG) logic --corner tt
+
+build/rtl/reset_tb.vvp: benches/reset_tb.sv rtl/sar_cal.sv
+	@mkdir -p build/rtl
+	iverilog -g2012 -s reset_tb -o $@ $^
+
+reset-test: build/rtl/reset_tb.vvp
+	vvp -n $<
 
 # ---------------------------------------------------------------- checks
 

@@ -107,9 +107,11 @@ magnitudes.
        model 2 dB low would pass the 0.5 dB agreement row in the same way.
      - serious
      - cal.offset_mv and cal.offset_before_mv are magnitudes, taken in each
-       run before any worst case is picked. model.gain_error_db will be the
-       magnitude of the gain difference (the model is not built yet).
-     - tests/test_measure.py feeds a -39.5 mV offset and expects 39.5
+       run before any worst case is picked. model.gain_error_db is the
+       magnitude of the gain difference, taken in each run in the same way.
+     - tests/test_measure.py feeds a -39.5 mV offset and expects 39.5, and
+       tests/test_model_fit.py gives the same gain error with the model
+       above and below the transistors
 
 3 Findings on the drawn core
 ============================
@@ -178,3 +180,20 @@ belongs to the logic bench around the model and is entered with it.
      - ``signoff run signoff/balun_core.toml`` (signoff 1.6c,
        2026-12-24, commit 318366d): SIGNOFF PASS, core_gain met at the three
        corners with bias_mirror included by the bench.
+   * - D5
+     - A logic bench around a model with a continuous-time comparator
+       cannot fail on COMP_CLK. sar_cal reads the decision at its own clock
+       edge whatever COMP_CLK did, so a slip that never raises COMP_CLK, or
+       raises it with the trial code, still lands every code, while on
+       transistors the StrongARM never fires or decides on an unsettled
+       output. d_cosim also starts Icarus once in an ngspice process, so
+       the cases cannot be stepped with alterparam and reset.
+     - moderate
+     - The bench latches the model comparator in a flip-flop on the rising
+       edge of COMP_CLK and runs each case in its own ngspice process. It
+       counts six COMP_CLK pulses in each search and checks that each rises
+       a clock or more after the last code change.
+     - logic bench, all cases: ``signoff sim signoff/rusty_splitter.toml
+       logic --corner tt`` (signoff 1.6c, 2026-12-24, working tree on
+       commit 9860f1a) gives all 12 codes and flags with failures 0; the
+       logic fault comp_clk_with_code, in a patched copy, gives failures 75.

@@ -1,0 +1,6 @@
+current_design sar_cal
+create_clock -name clk -period 100.0000 [get_ports {clk}]
+set_propagated_clock [get_clocks {clk}]
+set_input_delay 1.0000 -clock [get_clocks {clk}] -min -add_delay [get_ports {cal_en}]
+set_input_delay 20.0000 -clock [get_clocks {clk}] -max -add_delay [get_ports {cal_en}]
+set_load -pin_load 0.0100 [get_ports {done}]
