@@ -34,6 +34,7 @@ BOUNDS = {
     "cout_ff":        (0, 2000),
     "t0":             (0.05, 100),
     "f_loop_mhz":     (1, 10e3),
+    "f_loop2_mhz":    (1, 100e3),
     "vov_mv":         (10, 1000),
     "vocm_v":         (0.2, 2.0),
     "offset0_mv":     (-1500, 1500),
@@ -203,7 +204,7 @@ Rsig    sig   in 50
 nbalun  vdd 0 in outp outn d5 d4 d3 d2 d1 d0                     balun
 .model balun rusty_splitter
 + gm_rl={gm_rl:.6g} rl={rl:.6g} cout={cout:.6g}
-+ t0={t0:.6g} f_loop={f_loop:.6g} vov={vov:.6g}
++ t0={t0:.6g} f_loop={f_loop:.6g} f_loop2={f_loop2:.6g} vov={vov:.6g}
 + vcm_in={{vcm}} vocm={vocm:.6g} offset0={offset0:.6g} offset_step={offset_step:.6g}
 + idd={idd:.6g}
 
@@ -380,8 +381,9 @@ def measure_loop(folder, preamble, code, residue_mv):
     current = fit.read_table(folder / "model_loop_current.txt", ["frequency", "i(vbreak)"])
     frequency = voltage["frequency"].real
     loop_gain = fit.tian_loop_gain(voltage["v(fbo)"], voltage["v(fbi)"], current["i(vbreak)"])
-    t0, f_loop, crossover, worst = fit.fit_loop(frequency, loop_gain)
-    return {"t0": t0, "f_loop": f_loop, "crossover": crossover, "loop_fit_error": worst}
+    t0, f_loop, f_loop2, crossover, worst = fit.fit_loop(frequency, loop_gain)
+    return {"t0": t0, "f_loop": f_loop, "f_loop2": f_loop2, "crossover": crossover,
+            "loop_fit_error": worst}
 
 
 def simulate_model(folder, preamble, code, parameters):
@@ -425,6 +427,7 @@ def main():
         "cout_ff":        1e15 * core["cout"],
         "t0":             loop["t0"],
         "f_loop_mhz":     loop["f_loop"] / 1e6,
+        "f_loop2_mhz":    loop["f_loop2"] / 1e6,
         "vov_mv":         1e3 * core["vov"],
         "vocm_v":         core["vocm"],
         "offset0_mv":     1e3 * core["offset0"],
@@ -436,7 +439,8 @@ def main():
 
     parameters = {
         "gm_rl": core["gm_rl"], "rl": core["rl"], "cout": core["cout"],
-        "t0": loop["t0"], "f_loop": loop["f_loop"], "vov": core["vov"],
+        "t0": loop["t0"], "f_loop": loop["f_loop"], "f_loop2": loop["f_loop2"],
+        "vov": core["vov"],
         "vocm": core["vocm"], "offset0": core["offset0"],
         "offset_step": core["offset_step"], "idd": core["idd"],
     }

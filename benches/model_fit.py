@@ -105,9 +105,10 @@ def falling_crossing(frequency, magnitude, level):
 
 
 def fit_loop(frequency, loop_gain):
-    """t0 and f_loop of t0 / (1 + j f / f_loop) over the band below the
-    crossover. The residual is the complex log, so every point counts by its
-    relative error and the points near the crossover do not dominate."""
+    """t0, f_loop and f_loop2 of t0 / ((1 + j f / f_loop)(1 + j f / f_loop2))
+    over the band below the crossover. The residual is the complex log, so
+    every point counts by its relative error and the points near the
+    crossover do not dominate."""
     crossover = falling_crossing(frequency, np.abs(loop_gain), 1.0)
     band = frequency <= crossover
     if band.sum() < 5:
@@ -116,16 +117,17 @@ def fit_loop(frequency, loop_gain):
     measured = np.log(loop_gain[band])
 
     def residual(parameters):
-        t0, f_loop = parameters
-        error = np.log(t0 / (1 + 1j * f / f_loop)) - measured
+        t0, f_loop, f_loop2 = parameters
+        error = np.log(t0 / ((1 + 1j * f / f_loop) * (1 + 1j * f / f_loop2))) - measured
         return np.concatenate([error.real, error.imag])
 
-    start = [abs(loop_gain[0]), crossover]
-    result = least_squares(residual, start, x_scale=start, bounds=([1e-6, 1.0], [np.inf, np.inf]))
+    start = [abs(loop_gain[0]), crossover / 2, 4 * crossover]
+    result = least_squares(residual, start, x_scale=start, bounds=([1e-6, 1.0, 1.0], np.inf))
     if not result.success:
         raise FitError(f"loop fit failed: {result.message}")
-    t0, f_loop = result.x
-    return t0, f_loop, crossover, float(np.max(np.abs(result.fun)))
+    t0, first, second = result.x
+    f_loop, f_loop2 = min(first, second), max(first, second)
+    return t0, f_loop, f_loop2, crossover, float(np.max(np.abs(result.fun)))
 
 
 def output_resistance(frequency, injected, load_admittance, top=1e6):

@@ -8,7 +8,9 @@
 
 // ------------------------------------------------------------------ balun
 // The tail loop holds the second gate at fb = -T/(1+T) of the input, with
-// T = t0/(1 + s/(2 pi f_loop)), so the pair sees (1+2T)/(1+T) of the input.
+// T = t0/((1 + s/(2 pi f_loop))(1 + s/(2 pi f_loop2))), so the pair sees
+// (1+2T)/(1+T) of the input. The first pole is FBO's, the second the
+// followers' and the SRC node's.
 // The pair's differential current is gm vov tanh(vid/vov) into rl at each
 // output, and cout is the core's own output capacitance, so the output pole
 // forms with whatever load the user hangs on OUTP and OUTN.
@@ -16,14 +18,15 @@
 module rusty_splitter (VDD, VSS, IN, OUTP, OUTN, D5, D4, D3, D2, D1, D0);
   inout VDD, VSS, IN, OUTP, OUTN, D5, D4, D3, D2, D1, D0;
   electrical VDD, VSS, IN, OUTP, OUTN, D5, D4, D3, D2, D1, D0;
-  electrical fb;
+  electrical lag, fb;
 
   // fitted at each corner by the model bench; defaults are the tt fit
   parameter real gm_rl       = 4.795   from (0:inf);   // gain with the second gate held, V/V
   parameter real rl          = 2696    from (0:inf);   // output resistance a side, ohm
   parameter real cout        = 36.9e-15 from [0:inf);  // core capacitance a side, F
-  parameter real t0          = 2.20    from [0:inf);   // loop gain at low frequency
-  parameter real f_loop      = 75.2e6  from (0:inf);   // pole of the loop gain, Hz
+  parameter real t0          = 2.16    from [0:inf);   // loop gain at low frequency
+  parameter real f_loop      = 90.2e6  from (0:inf);   // first pole of the loop gain, Hz
+  parameter real f_loop2     = 524e6   from (0:inf);   // second pole of the loop gain, Hz
   parameter real vov         = 0.178   from (0:inf);   // pair overdrive, sets tanh compression, V
   parameter real vcm_in      = 1.2;                    // input common mode, V
   parameter real vocm        = 1.45;                   // output common mode, V
@@ -50,9 +53,12 @@ module rusty_splitter (VDD, VSS, IN, OUTP, OUTN, D5, D4, D3, D2, D1, D0);
   analog begin
     vin = V(IN, VSS) - vcm_in;
 
-    // tail loop: (1 + t0) fb + t0 vin + ddt(fb) / (2 pi f_loop) = 0
-    I(fb) <+ (1 + t0) * V(fb) + t0 * vin;
-    I(fb) <+ ddt(V(fb) / (`M_TWO_PI * f_loop));
+    // tail loop: lag = -t0 (vin + fb) through the first pole, fb = lag
+    // through the second
+    I(lag) <+ V(lag) + t0 * (vin + V(fb));
+    I(lag) <+ ddt(V(lag) / (`M_TWO_PI * f_loop));
+    I(fb)  <+ V(fb) - V(lag);
+    I(fb)  <+ ddt(V(fb) / (`M_TWO_PI * f_loop2));
     vid = vin - V(fb);
 
     // trim code

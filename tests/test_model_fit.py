@@ -36,24 +36,34 @@ def held_response(frequency, gm_rl, rl, cout):
     return gm_rl / (1 + rl * load_admittance(frequency) + 2j * math.pi * frequency * rl * cout)
 
 
-def one_pole_loop(frequency, t0, f_loop, far=3e9):
-    return t0 / ((1 + 1j * frequency / f_loop) * (1 + 1j * frequency / far))
+def two_pole_loop(frequency, t0, f_loop, f_loop2):
+    return t0 / ((1 + 1j * frequency / f_loop) * (1 + 1j * frequency / f_loop2))
 
 
 # ---------------------------------------------------------------- small signal
 
-def test_loop_fit_recovers_gain_and_pole():
-    t0, f_loop, crossover, _ = fit.fit_loop(FREQUENCY, one_pole_loop(FREQUENCY, 2.2, 75e6))
+def test_loop_fit_recovers_gain_and_poles():
+    loop_gain = two_pole_loop(FREQUENCY, 2.2, 90e6, 520e6)
+    t0, f_loop, f_loop2, crossover, worst = fit.fit_loop(FREQUENCY, loop_gain)
     assert close(t0, 2.2, 0.02)
-    assert close(f_loop, 75e6, 0.03)
-    assert close(crossover, 75e6 * math.sqrt(2.2 ** 2 - 1), 0.05)
+    assert close(f_loop, 90e6, 0.03)
+    assert close(f_loop2, 520e6, 0.05)
+    assert abs(abs(two_pole_loop(crossover, 2.2, 90e6, 520e6)) - 1) < 0.02
+    assert worst < 0.01
 
 
 def test_loop_fit_tells_a_high_loop_from_a_low_one():
-    high = fit.fit_loop(FREQUENCY, one_pole_loop(FREQUENCY, 4.4, 40e6))
-    low = fit.fit_loop(FREQUENCY, one_pole_loop(FREQUENCY, 2.2, 80e6))
+    high = fit.fit_loop(FREQUENCY, two_pole_loop(FREQUENCY, 4.4, 40e6, 800e6))
+    low = fit.fit_loop(FREQUENCY, two_pole_loop(FREQUENCY, 2.2, 80e6, 400e6))
     assert close(high[0], 4.4, 0.02) and close(high[1], 40e6, 0.03)
     assert close(low[0], 2.2, 0.02) and close(low[1], 80e6, 0.03)
+    assert close(low[2], 400e6, 0.05)
+
+
+def test_loop_fit_orders_its_poles():
+    loop_gain = two_pole_loop(FREQUENCY, 2.2, 520e6, 90e6)
+    _, f_loop, f_loop2, _, _ = fit.fit_loop(FREQUENCY, loop_gain)
+    assert close(f_loop, 90e6, 0.03) and close(f_loop2, 520e6, 0.05)
 
 
 def test_loop_without_crossover_fails():
