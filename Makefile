@@ -77,6 +77,14 @@ build/layout/balun_core.gds: layout/balun_core.tcl
 layout-plot: build/layout/balun_core.gds
 	$(KLAYOUT_PYTHON) layout/plot_layout.py
 
+# ---------------------------------------------------------------- datasheet plots
+
+.PHONY: plots
+
+# reruns the ac and loop decks of the last sign-off run to write their curves
+plots:
+	$(PYTHON) doc/plots/plot_datasheet.py build/signoff/rusty_splitter
+
 # ---------------------------------------------------------------- crossings
 
 # CROSSINGS_ARGS="--cores 5-7 --schematic" pins the runs and keeps the core's schematic

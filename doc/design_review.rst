@@ -193,7 +193,8 @@ belongs to the logic bench around the model and is entered with it.
        edge of COMP_CLK and runs each case in its own ngspice process. It
        counts six COMP_CLK pulses in each search and checks that each rises
        a clock or more after the last code change.
-     - logic bench, all cases: ``signoff sim signoff/rusty_splitter.toml
-       logic --corner tt`` (signoff 1.6c, 2026-12-24, working tree on
-       commit 9860f1a) gives all 12 codes and flags with failures 0; the
-       logic fault comp_clk_with_code, in a patched copy, gives failures 75.
+     - logic bench, all cases: ``signoff run
+       signoff/rusty_splitter.toml`` (signoff 1.6c, 2026-12-24, commit
+       914d7d8) gives all 12 codes and flags with failures 0, and the logic
+       fault comp_clk_with_code is caught by the logic_bench row in the
+       same run (failures 75 in a patched copy run with ``signoff sim``).

@@ -27,8 +27,8 @@ comparator that reads the RC-filtered output.
 
 The table below gives each row of the specification from the sign-off run
 `signoff run signoff/rusty_splitter.toml` (signoff 1.6c) of 2026-12-24 at
-commit 318366d. balun_core is simulated from its layout: Magic extracts
-layout/balun_core.tcl's drawing with its wiring capacitance, and every bench
+commit 914d7d8, which ends SIGNOFF PASS. balun_core is simulated from its
+layout: Magic extracts layout/balun_core.tcl's drawing with its wiring capacitance, and every bench
 that holds the core includes that netlist. The blocks not yet drawn
 (bias_mirror, rdac6, cal_filter, strongarm and the logic's standard cells)
 are simulated from their schematics, so the sign-off table labels these mixed
@@ -50,7 +50,13 @@ is given.
 | Whole circuit, gain of a 10 MHz tone (system), dB | 12 min | 17.64 | 19.47 | 15.71 | extracted core | met |
 | Supply power after calibration (system), mW | 2 max at tt | 1.06 | | | extracted core | met |
 | Input-referred noise at 1 MHz (noise, stretch), nV/rtHz | 8 max | 44.1 | 42.1 | 46.5 | extracted core | missed |
-| Model agreement, HD3, logic bench, reset test, flow | | | | | | not built yet |
+| Model against transistors, gain at 10 MHz (model), dB | 0.5 max | 0.029 | 0.023 | 0.054 | model, extracted core | met |
+| HD3 at 200 mVpp, 10 MHz (model, stretch), dBc | -50 max | -58.6 | -59.5 | -57.0 | model | met |
+| Logic bench around the model (logic), failures | 0 max | 0 | | | model and RTL | met |
+| Unknown outputs after reset in Icarus (reset) | 0 max | 0 | | | RTL | met |
+| Routing violations in the stock OpenROAD flow (flow) | 0 max | 0 | | | sky130hd | met |
+| Setup slack at slow and fast with 5 % derate (flow), ns | 0 min | 76.98 | | | sky130hd | met |
+| Hold slack at slow and fast with 5 % derate (flow), ns | 0 min | 0.171 | | | sky130hd | met |
 
 The project's own rows, from the same run:
 
@@ -61,12 +67,23 @@ The project's own rows, from the same run:
 | Least headroom of the main tail, SRC follower and feedback pair and tail, mV | 0 min | 56.7 | 68.5 | 38.1 | extracted core |
 | rdac6 steps at or below zero | 0 max | 0 | 0 | 0 | schematic (rdac6) |
 | rdac6 largest DNL, LSB | 0.5 max | 1.0e-5 | 8.4e-6 | 1.3e-4 | schematic (rdac6) |
+| Output offset per code, fitted by the model bench, mV | -20.5 to -2.94 | -13.35 | -16.82 | -10.26 | extracted core |
+
+The logic, reset and flow benches have no corner of the analog kind: the
+logic bench runs sar_cal in d_cosim around the Verilog-A model, and the flow
+times sar_cal at its own slow (ss, -40 C, 1.60 V) and fast (ff, 100 C,
+1.95 V) libraries. doc/datasheet.rst gives the model's fitted parameters at
+each corner, the logic cases and the calibration timing, with plots drawn
+by doc/plots/plot_datasheet.py from the same run. The four planted faults
+are caught in that run: short_feedback_load by the boost row,
+swapped_string_references by the trim step row, comp_clk_with_code by the
+logic bench, and pair_drain_on_other_output by LVS in the core's own run.
 
 signoff/pending lists every row and part not met or not built, with its
-reason. doc/crossings.rst gives the block benches at the eight crossings of
-the specification's ranges on the extracted core; every figure there meets
-its limit, the least bandwidth being 104.1 MHz at ss, 1.71 V, 105 C with
-high resistors.
+reason; only the noise row, a stretch row, stays there. doc/crossings.rst
+gives the block benches at the eight crossings of the specification's
+ranges on the extracted core; every figure there meets its limit, the least
+bandwidth being 104.1 MHz at ss, 1.71 V, 105 C with high resistors.
 
 ### Drawn core
 
@@ -77,7 +94,7 @@ kit's device generators: the main pair common-centroid with its replica, the
 tail units in one array, the followers each in their own n-well, the
 feedback pair ABBA, the resistor groups interleaved with dummies, and guard
 rings round each group. The run `signoff run signoff/balun_core.toml`
-(signoff 1.6c, 2026-12-24, commit 318366d) ends SIGNOFF PASS: DRC in KLayout
+(signoff 1.6c, 2026-12-24, commit 914d7d8) ends SIGNOFF PASS: DRC in KLayout
 and Magic, LVS, extraction, and core_gain of 18.12, 20.10 and 16.04 dB at
 tt, ss_cold and ff_hot on the extraction; its planted layout fault is caught
 by LVS. The core's area is 4986.5 um^2 (balun_core.area_um2) and its
@@ -86,32 +103,40 @@ extracted wiring capacitance 459.4 fF (balun_core.wiring_fF).
 ## Set-up and use
 
 The machine needs the SKY130 PDK under `$PDK_ROOT`, xschem, ngspice with
-XSPICE and its Icarus bridge (ivlng), Icarus Verilog, Magic, Python 3 with
-pip, and `signoff`, the project's sign-off tool; the layout picture needs
-KLayout's Python module (`$PYTHON_EXE`). Only a run whose last line reads
-SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failing item is on
-the pending list.
+XSPICE, OSDI and its Icarus bridge (ivlng), Icarus Verilog, OpenVAF, Magic,
+OpenROAD-flow-scripts under `$FLOW_HOME` with OpenROAD and Yosys, Python 3
+with pip, and `signoff`, the project's sign-off tool; the layout picture
+needs KLayout's Python module (`$PYTHON_EXE`). Only a run whose last line
+reads SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failing item
+is on the pending list.
 
-The main job builds the netlists and the logic, then runs the system bench at
-typical: it calibrates from reset, converts a 10 MHz tone, and prints gain,
-offset, code and power.
+The main job builds the netlists, the logic, the model and the layout, then
+runs the system bench at typical: it calibrates from reset, converts a
+10 MHz tone, and prints gain, offset, code and power.
 
     make main
 
 The tests install the Python packages they need, build everything, and run
-the unit tests of the measurement code and the RTL testbench of sar_cal.
+the unit tests of the measurement, fitting, logic-checking and flow-report
+code, and the RTL testbench of sar_cal.
 
     make check
 
 `make ac CORNER=ss_cold` (and loop, startup, cal, system, noise, comparator,
-dac) runs one bench at one corner. `make layout` draws balun_core into
+dac) runs one bench at one corner, and `signoff sim
+signoff/rusty_splitter.toml model --corner ss_cold` runs the model bench.
+`make model` compiles model/rusty_splitter.va with OpenVAF into
+build/model/, `make logic` runs the logic bench, `make reset-test` the
+Icarus reset test, and `make flow` takes sar_cal through the stock OpenROAD
+flow into build/flow. `make layout` draws balun_core into
 build/layout/balun_core.gds, and `make layout-plot` redraws
-doc/plots/balun_core_layout.png from it. `make crossings` runs the block
-benches at the crossings of the ranges, outside CI, and writes
-doc/crossings.rst (`CROSSINGS_ARGS="--cores 0-5 --jobs 6"` spreads the runs
-over six cores). `.ci/run` builds from scratch, runs the tests,
-runs `signoff run` on each configuration in signoff/ and prints
-signoff/pending.
+doc/plots/balun_core_layout.png from it. `make plots` redraws the
+datasheet's curves from the last sign-off run in build/signoff.
+`make crossings` runs the block benches at the crossings of the ranges,
+outside CI, and writes doc/crossings.rst (`CROSSINGS_ARGS="--cores 0-5
+--jobs 6"` spreads the runs over six cores). `.ci/run` builds from scratch,
+runs the tests, runs `signoff run` on each configuration in signoff/ and
+prints signoff/pending.
 
 ## Layout of the repository
 
@@ -120,8 +145,10 @@ signoff/pending.
 | xschem/ | leaf schematics and symbols; gen_rdac6.py types out rdac6.sch |
 | spice/ | balun_core and rusty_splitter, hand-written |
 | rtl/ | sar_cal.sv and its d_cosim shell |
-| benches/ | ngspice decks, their shared pieces in lib/, measure.py and crossings.py |
+| benches/ | ngspice decks, their shared pieces in lib/, measure.py, crossings.py, the model, logic and reset benches |
+| model/ | the Verilog-A model of the balun and its comparator |
 | layout/ | the Magic script of balun_core and its plot script |
+| flow/ | the OpenROAD flow settings, constraints and script of sar_cal |
 | signoff/ | the configurations, the copied limits, the crossings and the pending list |
-| tests/ | pytest of measure.py, the RTL testbench, planted faults |
-| doc/ | design review, crossings table, design notes and plots |
+| tests/ | pytest of the project's measurement code, the RTL testbench, test cases and planted faults |
+| doc/ | datasheet, design review, crossings table, design notes, plots and their script |
