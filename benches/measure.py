@@ -27,7 +27,8 @@ def column_name(raw):
     return name
 
 
-def read_table(path, needed):
+def read_rows(path):
+    """Header words and rows of numbers of a wrdata table with vector names."""
     if not os.path.isfile(path):
         raise MeasureError(f"{path}: no such table")
     with open(path) as handle:
@@ -35,23 +36,28 @@ def read_table(path, needed):
     if len(lines) < 3:
         raise MeasureError(f"{path}: fewer than two rows of data")
 
-    names = [column_name(word) for word in lines[0].split()]
-    missing = [name for name in needed if name not in names]
-    if missing:
-        raise MeasureError(f"{path}: missing columns {', '.join(missing)}")
-
+    words = lines[0].split()
     rows = []
     for number, line in enumerate(lines[1:], start=2):
-        words = line.split()
-        if len(words) != len(names):
-            raise MeasureError(f"{path}:{number}: {len(words)} fields, expected {len(names)}")
+        fields = line.split()
+        if len(fields) != len(words):
+            raise MeasureError(f"{path}:{number}: {len(fields)} fields, expected {len(words)}")
         try:
-            rows.append([float(word) for word in words])
+            rows.append([float(field) for field in fields])
         except ValueError:
             raise MeasureError(f"{path}:{number}: not a number in '{line.strip()}'") from None
     data = np.array(rows)
     if not np.all(np.isfinite(data)):
         raise MeasureError(f"{path}: a value is not finite")
+    return words, data
+
+
+def read_table(path, needed):
+    words, data = read_rows(path)
+    names = [column_name(word) for word in words]
+    missing = [name for name in needed if name not in names]
+    if missing:
+        raise MeasureError(f"{path}: missing columns {', '.join(missing)}")
 
     if "time" in names:
         data = distinct_times(path, data, names.index("time"))

@@ -4,9 +4,14 @@
 import math
 import os
 import re
+import sys
 
 import numpy as np
 from scipy.optimize import least_squares
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+
+import measure  # noqa: E402
 
 
 class FitError(Exception):
@@ -36,26 +41,11 @@ def read_figures(text, needed):
 def read_table(path, needed):
     """Columns of a wrdata table (wr_singlescale, wr_vecnames). wrdata writes a
     complex vector as two columns of the same name, real then imaginary."""
-    if not os.path.isfile(path):
-        raise FitError(f"{path}: no such table")
-    with open(path) as handle:
-        lines = [line for line in handle.read().splitlines() if line.strip()]
-    if len(lines) < 3:
-        raise FitError(f"{path}: fewer than two rows of data")
-
-    names = [word.lower() for word in lines[0].split()]
-    rows = []
-    for number, line in enumerate(lines[1:], start=2):
-        words = line.split()
-        if len(words) != len(names):
-            raise FitError(f"{path}:{number}: {len(words)} fields, expected {len(names)}")
-        try:
-            rows.append([float(word) for word in words])
-        except ValueError:
-            raise FitError(f"{path}:{number}: not a number in '{line.strip()}'") from None
-    data = np.array(rows)
-    if not np.all(np.isfinite(data)):
-        raise FitError(f"{path}: a value is not finite")
+    try:
+        words, data = measure.read_rows(path)
+    except measure.MeasureError as error:
+        raise FitError(str(error)) from None
+    names = [word.lower() for word in words]
 
     columns = {}
     index = 0
