@@ -263,7 +263,7 @@ the feedback tail) give 84 % of the output noise power.
 model/rusty_splitter.va is a Verilog-A model for OpenVAF with the same
 analog pins as the macro (VDD, VSS, IN, OUTP, OUTN, D5 to D0). The pair is a
 transconductor whose tanh compression is set by its overdrive, the tail
-loop is a gain T with one pole, each output is a resistor and a capacitance
+loop is a gain T with two poles, each output is a resistor and a capacitance
 into the user's load, and the output offset is linear in the code. A second
 module, cal_comparator, stands for cal_filter and the comparator's decision
 and leaves the latching to the testbench.
@@ -305,9 +305,9 @@ Worst error of the loop fit below crossover, %  1.7        0.8        1.9
 Worst residual of the linear offset fit, mV     35.7       48.6       25.3
 =============================================== ========== ========== ==========
 
-The output offset against code bends at the ends of the range, so the
-straight line of the model is up to 49 mV off there, while the SAR search
-ends near the null, where the line is closest. The model's input draws no
+The transistors' output offset against code is not exactly linear, and the
+model's straight line, fitted at eight codes from 0 to 63, is up to 49 mV
+off it at one of them. The model's input draws no
 current and the 50 ohm source sees no input capacitance. The bandwidths in
 the table come from the model bench's own transistor and model runs. The ac
 bench, with its own deck, gives 126.7 MHz at tt.
