@@ -398,10 +398,8 @@ def simulate_model(folder, preamble, code, parameters):
 
     gain = fit.read_table(folder / "model_fitted_gain.txt", ["frequency", "v(outp)", "v(outn)"])
     tone = fit.read_table(folder / "model_tone.txt", ["time", "v(outp)", "v(outn)"])
-    time = tone["time"]
-    keep = np.append(np.diff(time) > 0, True)
     hd3, fundamental = fit.harmonic_dbc(
-        time[keep], differential(tone, "v(outp)", "v(outn)")[keep], TONE_HZ,
+        tone["time"], differential(tone, "v(outp)", "v(outn)"), TONE_HZ,
         SETTLE_PERIODS * period, RECORD_PERIODS)
     return {
         "frequency": gain["frequency"].real,

@@ -43,9 +43,11 @@ def read_table(path, needed):
     complex vector as two columns of the same name, real then imaginary."""
     try:
         words, data = measure.read_rows(path)
+        names = [word.lower() for word in words]
+        if "time" in names:
+            data = measure.distinct_times(path, data, names.index("time"))
     except measure.MeasureError as error:
         raise FitError(str(error)) from None
-    names = [word.lower() for word in words]
 
     columns = {}
     index = 0

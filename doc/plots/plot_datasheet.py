@@ -15,6 +15,10 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 
+sys.path.insert(0, str(Path(__file__).resolve().parents[2] / "benches"))
+
+import measure  # noqa: E402
+
 RUN = Path(sys.argv[1] if len(sys.argv) > 1 else "build/signoff/rusty_splitter")
 WORK = Path("build/plots")
 OUT = Path("doc/plots")
@@ -28,22 +32,12 @@ class PlotError(Exception):
 
 # ---------------------------------------------------------------- reading
 
-def read_wrdata(path):
+def read_wrdata(path, needed):
     """Columns of an ngspice wrdata file with vector names, by name."""
-    path = Path(path)
-    if not path.is_file():
-        raise PlotError(f"{path}: missing")
-    lines = path.read_text().splitlines()
-    if len(lines) < 3:
-        raise PlotError(f"{path}: no data")
-    names = lines[0].split()
     try:
-        rows = np.array([[float(word) for word in line.split()] for line in lines[1:] if line.strip()])
-    except ValueError as error:
-        raise PlotError(f"{path}: {error}") from None
-    if rows.ndim != 2 or rows.shape[1] != len(names):
-        raise PlotError(f"{path}: {len(names)} names against {rows.shape} data")
-    return {name: rows[:, index] for index, name in enumerate(names)}
+        return measure.read_table(str(path), needed)
+    except measure.MeasureError as error:
+        raise PlotError(str(error)) from None
 
 
 def read_values(path):
@@ -93,7 +87,7 @@ def rerun(bench, corner, vectors):
     (folder / "run.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0:
         raise PlotError(f"{folder}: ngspice exited {result.returncode}")
-    return read_wrdata(folder / f"{bench}.txt")
+    return read_wrdata(folder / f"{bench}.txt", ["frequency"] + vectors)
 
 
 # ---------------------------------------------------------------- plots
@@ -129,7 +123,7 @@ def plot_loop():
 
 
 def plot_calibration():
-    data = read_wrdata(RUN / "spec" / "cal" / "tt" / "cal.txt")
+    data = read_wrdata(RUN / "spec" / "cal" / "tt" / "cal.txt", measure.CAL_COLUMNS)
     time_us = data["time"] * 1e6
     bits = ["d5", "d4", "d3", "d2", "d1", "d0"]
     high = data["vdd"] / 2
