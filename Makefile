@@ -9,7 +9,7 @@ CONFIG     := signoff/rusty_splitter.toml
 CORNER     ?= tt
 XSCHEMRC   := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 
-LEAVES     := main_pair fb_amp bias_mirror rdac6 cal_filter strongarm
+LEAVES     := main_pair fb_amp fb_replica bias_mirror rdac6 cal_filter strongarm
 NETLISTS   := $(LEAVES:%=build/netlists/%.spice) build/netlists/balun_core.spice
 BENCHES    := ac loop startup cal system noise comparator dac
 
@@ -29,7 +29,7 @@ build/netlists/%.spice: xschem/%.sch xschem/%.sym
 	  -o build/netlists -N $*.spice $<
 	@grep -qi '^\.subckt $* ' $@ || { echo "$@: no subckt $*" >&2; rm -f $@; exit 1; }
 
-build/netlists/balun_core.spice: spice/balun_core.spice build/netlists/main_pair.spice build/netlists/fb_amp.spice
+build/netlists/balun_core.spice: spice/balun_core.spice build/netlists/main_pair.spice build/netlists/fb_amp.spice build/netlists/fb_replica.spice
 	cat $^ > $@
 
 # ---------------------------------------------------------------- logic

@@ -24,9 +24,9 @@ T {VSS} -95 -86 0 0 0.2 0.2 {}
 B 5 -122.5 -42.5 -117.5 -37.5 {name=SRC dir=in}
 L 4 -120 -40 -100 -40 {}
 T {SRC} -95 -46 0 0 0.2 0.2 {}
-B 5 -122.5 -2.5 -117.5 2.5 {name=VDAC dir=in}
+B 5 -122.5 -2.5 -117.5 2.5 {name=RP dir=in}
 L 4 -120 0 -100 0 {}
-T {VDAC} -95 -6 0 0 0.2 0.2 {}
+T {RP} -95 -6 0 0 0.2 0.2 {}
 B 5 117.5 -122.5 122.5 -117.5 {name=FBO dir=out}
 L 4 100 -120 120 -120 {}
 T {FBO} 95 -126 0 1 0.2 0.2 {}
