@@ -17,7 +17,7 @@ xbias   vdd 0 ibias vbn vbc vbp                                 bias_mirror
 xdac    vdd 0 vrefh vrefl d5 d4 d3 d2 d1 d0 vdac               rdac6
 
 * ---------------------------------------------------------------- closed loop
-xcore   vdd 0 in fb fb outp outn vdac vbn vbc vbp               balun_core
+xcore   vdd 0 in fb fb outp outn vdac vrefh vrefl vbn vbc vbp cal_done               balun_core
 xfilter outp outn fp fn 0                                       cal_filter
 xcmp    vdd 0 fp fn comp_clk decision                           strongarm
 Coutp   outp 0 {cload}
@@ -25,7 +25,7 @@ Coutn   outn 0 {cload}
 
 * ---------------------------------------------------------------- second gate held
 Vhold   fb_held 0 {vcm}
-xheld   vdd 0 in_held fb_held fbo_held outp_held outn_held vdac vbn vbc vbp balun_core
+xheld   vdd 0 in_held fb_held fbo_held outp_held outn_held vdac vrefh vrefl vbn vbc vbp cal_done balun_core
 xfilterh outp_held outn_held fp_held fn_held 0                  cal_filter
 xcmph   vdd 0 fp_held fn_held comp_clk decision_held            strongarm
 Coutph  outp_held 0 {cload}
@@ -73,17 +73,18 @@ xfeedback_pair_a pair_a_d pair_a_g pair_a_s 0 sky130_fd_pr__nfet_01v8 L=0.5 W=80
 + pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
 + nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
 Epair_b_d     pair_b_d     0  xcore.xfb.fbb    0  1
-Epair_b_g     pair_b_g     0  xcore.xfb.rp     0  1
+Epair_b_g     pair_b_g     0  xcore.rp     0  1
 Epair_b_s     pair_b_s     0  xcore.xfb.ft     0  1
 xfeedback_pair_b pair_b_d pair_b_g pair_b_s 0 sky130_fd_pr__nfet_01v8 L=0.5 W=80 nf=8
 + ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
 + pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
 + nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
 
-* feedback tail (fb_amp M5)
+* feedback tail (fb_amp M5A, degenerated)
 Eftail_d      ftail_d      0  xcore.xfb.ft     0  1
-Eftail_g      ftail_g      0  xcore.xfb.vbf    0  1
-xfeedback_tail ftail_d ftail_g 0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=150 nf=20
+Eftail_g      ftail_g      0  xcore.xfb.g      0  1
+Eftail_s      ftail_s      0  xcore.xfb.s5a    0  1
+xfeedback_tail ftail_d ftail_g ftail_s 0 sky130_fd_pr__nfet_01v8 L=2 W=24 nf=4
 + ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
 + pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
 + nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1

@@ -14,6 +14,12 @@ Vdd     vdd    0  {vdd}
 Vbench  vbench 0  {vdd}
 Ibias   vbench ibias {ibias}
 Vdac    vdac   0  {vcm}
+Vrefh   vrefh  0  {vrefh}
+Vrefl   vrefl  0  {vrefl}
+
+* ---------------------------------------------------------------- calibration done
+Vdone   done_src 0 {vdd}
+Rdone   done_src cal_done 1k
 
 * ---------------------------------------------------------------- input
 Vsig    sig   0  dc {vcm} ac 1
@@ -21,7 +27,7 @@ Rsig    sig   in      50
 
 * ---------------------------------------------------------------- core
 xbias   vdd 0 ibias vbn vbc vbp                                 bias_mirror
-xcore   vdd 0 in fb fb outp outn vdac vbn vbc vbp               balun_core
+xcore   vdd 0 in fb fb outp outn vdac vrefh vrefl vbn vbc vbp cal_done               balun_core
 Coutp   outp 0 {cload}
 Coutn   outn 0 {cload}
 

@@ -17,7 +17,7 @@ Rsig    sig   in 50
 * ---------------------------------------------------------------- DUT
 xbias   vdd 0 ibias vbn vbc vbp                                 bias_mirror
 xdac    vdd 0 vrefh vrefl d5 d4 d3 d2 d1 d0 vdac               rdac6
-xcore   vdd 0 in fbi fbo outp outn vdac vbn vbc vbp             balun_core
+xcore   vdd 0 in fbi fbo outp outn vdac vrefh vrefl vbn vbc vbp cal_done             balun_core
 xfilter outp outn fp fn 0                                       cal_filter
 xcmp    vdd 0 fp fn comp_clk decision                           strongarm
 Coutp   outp 0 {cload}

@@ -65,7 +65,7 @@ xdac    vdd 0 vrefh vrefl d5 d4 d3 d2 d1 d0 vdac               rdac6
 
 * ---------------------------------------------------------------- closed loop
 Vddcore vddcore 0 {{vdd}}
-xcore   vddcore 0 in fb fb outp outn vdac vbn vbc vbp           balun_core
+xcore   vddcore 0 in fb fb outp outn vdac vrefh vrefl vbn vbc vbp cal_done           balun_core
 xfilter outp outn fp fn 0                                       cal_filter
 xcmp    vdd 0 fp fn comp_clk decision                           strongarm
 Coutp   outp 0 {{cload}}
@@ -73,7 +73,7 @@ Coutn   outn 0 {{cload}}
 
 * ---------------------------------------------------------------- second gate held
 Vhold   fb_held 0 {{vcm}}
-xheld   vdd 0 in_held fb_held fbo_held outp_held outn_held vdac vbn vbc vbp balun_core
+xheld   vdd 0 in_held fb_held fbo_held outp_held outn_held vdac vrefh vrefl vbn vbc vbp cal_done balun_core
 xfilterh outp_held outn_held fp_held fn_held 0                  cal_filter
 xcmph   vdd 0 fp_held fn_held comp_clk decision_held            strongarm
 Coutph  outp_held 0 {{cload}}
@@ -159,7 +159,7 @@ Rsig    sig   in 50
 * ---------------------------------------------------------------- DUT
 xbias   vdd 0 ibias vbn vbc vbp                                 bias_mirror
 xdac    vdd 0 vrefh vrefl d5 d4 d3 d2 d1 d0 vdac               rdac6
-xcore   vdd 0 in fbi fbo outp outn vdac vbn vbc vbp             balun_core
+xcore   vdd 0 in fbi fbo outp outn vdac vrefh vrefl vbn vbc vbp cal_done             balun_core
 xfilter outp outn fp fn 0                                       cal_filter
 xcmp    vdd 0 fp fn comp_clk decision                           strongarm
 Coutp   outp 0 {{cload}}

@@ -42,7 +42,7 @@ Ven     en_src  0  pwl(0 0 {enable_start} 0 {enable_start + 1n} {vdd})
 Ren     en_src  cal_en 100
 
 * ---------------------------------------------------------------- DUT
-xdut    vdd 0 in outp outn ibias vrefh vrefl comp_clk d5 d4 d3 d2 d1 d0 decision rusty_splitter
+xdut    vdd 0 in outp outn ibias vrefh vrefl comp_clk d5 d4 d3 d2 d1 d0 decision done rusty_splitter
 xlogic  vddd 0 clk rst_n cal_en decision d5 d4 d3 d2 d1 d0 comp_clk done sat sar_logic
 Coutp   outp 0 {cload}
 Coutn   outn 0 {cload}
@@ -58,7 +58,7 @@ Vrefh_ref  vrefh_ref  0 {vrefh}
 Vrefl_ref  vrefl_ref  0 {vrefl}
 Vsig_ref   sig_ref    0 {vcm}
 Rsig_ref   sig_ref in_ref 50
-xcore_ref  vdd_ref 0 in_ref fb_ref fb_ref outp_ref outn_ref vdac_ref vbn_ref vbc_ref vbp_ref balun_core
+xcore_ref  vdd_ref 0 in_ref fb_ref fb_ref outp_ref outn_ref vdac_ref vrefh_ref vrefl_ref vbn_ref vbc_ref vbp_ref high_ref balun_core
 Coutp_ref  outp_ref 0 {cload}
 Coutn_ref  outn_ref 0 {cload}
 

@@ -24,7 +24,7 @@ Ren     en_src  cal_en 100
 
 * ---------------------------------------------------------------- DUT
 Rsig    sig   in 50
-xdut    vdd 0 in outp outn ibias vrefh vrefl comp_clk d5 d4 d3 d2 d1 d0 decision rusty_splitter
+xdut    vdd 0 in outp outn ibias vrefh vrefl comp_clk d5 d4 d3 d2 d1 d0 decision done rusty_splitter
 xlogic  vddd 0 clk rst_n cal_en decision d5 d4 d3 d2 d1 d0 comp_clk done sat sar_logic
 Coutp   outp 0 {cload}
 Coutn   outn 0 {cload}

@@ -26,6 +26,7 @@ xbuf2   c2 0 0 vddd vddd d2 sky130_fd_sc_hd__buf_2
 xbuf1   c1 0 0 vddd vddd d1 sky130_fd_sc_hd__buf_2
 xbuf0   c0 0 0 vddd vddd d0 sky130_fd_sc_hd__buf_2
 xbufclk 0  0 0 vddd vddd comp_clk sky130_fd_sc_hd__buf_2
+xbufdone vddd 0 0 vddd vddd cal_done sky130_fd_sc_hd__buf_2
 
 * ---------------------------------------------------------------- decision load
 xlogic  decision 0 0 vddd vddd decision_in sky130_fd_sc_hd__buf_1
