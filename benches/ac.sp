@@ -6,6 +6,7 @@ rusty-splitter ac: gain, boost, bandwidth and phase of the calibrated core
 * ---------------------------------------------------------------- include
 .include $ROOT/benches/lib/conditions.inc
 .include $ROOT/benches/lib/static_drive.inc
+.include $ROOT/spice/rusty_splitter.spice
 
 * ---------------------------------------------------------------- input
 Vsig    sig   0  dc {vcm} ac 1
@@ -18,14 +19,22 @@ xdac    vdd 0 vrefh vrefl d5 d4 d3 d2 d1 d0 vdac               rdac6
 
 * ---------------------------------------------------------------- closed loop
 xcore   vdd 0 in fb fb outp outn vdac vbn vbc vbp               balun_core
+xwire   fb fb 0                                                 fb_wire
 xfilter outp outn fp fn 0                                       cal_filter
 xcmp    vdd 0 fp fn comp_clk decision                           strongarm
 Coutp   outp 0 {cload}
 Coutn   outn 0 {cload}
 
 * ---------------------------------------------------------------- second gate held
+* The held copy gets its own bias mirror, bench current and DAC at the same
+* code. VBN, VBC, VBP and VDAC are not decoupled, and shared with the copy
+* they would carry its common mode into the measured core.
+Ibias_held ibias_held_src ibias_held {ibias}
+Vbench_held ibias_held_src 0 {vdd}
+xbias_held vdd 0 ibias_held vbn_held vbc_held vbp_held          bias_mirror
+xdac_held  vdd 0 vrefh vrefl d5 d4 d3 d2 d1 d0 vdac_held       rdac6
 Vhold   fb_held 0 {vcm}
-xheld   vdd 0 in_held fb_held fbo_held outp_held outn_held vdac vbn vbc vbp balun_core
+xheld   vdd 0 in_held fb_held fbo_held outp_held outn_held vdac_held vbn_held vbc_held vbp_held balun_core
 xfilterh outp_held outn_held fp_held fn_held 0                  cal_filter
 xcmph   vdd 0 fp_held fn_held comp_clk decision_held            strongarm
 Coutph  outp_held 0 {cload}
@@ -143,6 +152,8 @@ let phase = 180 / pi * ph(v(outp) / v(outn))
 meas ac gain_db find gain at=10e6
 meas ac held_db find gain_held at=10e6
 meas ac gain_1mhz find gain at=1e6
+let common = db((v(outp) + v(outn)) / 2)
+meas ac cm_db find common at=10e6
 let boost_db = gain_db - held_db
 echo "boost_db = $&boost_db"
 

@@ -9,6 +9,7 @@ rusty-splitter loop: common-mode loop gain and phase margin, broken at FBO
 * ---------------------------------------------------------------- include
 .include $ROOT/benches/lib/conditions.inc
 .include $ROOT/benches/lib/static_drive.inc
+.include $ROOT/spice/rusty_splitter.spice
 
 * ---------------------------------------------------------------- input
 Vsig    sig   0  dc {vcm}
@@ -18,6 +19,7 @@ Rsig    sig   in 50
 xbias   vdd 0 ibias vbn vbc vbp                                 bias_mirror
 xdac    vdd 0 vrefh vrefl d5 d4 d3 d2 d1 d0 vdac               rdac6
 xcore   vdd 0 in fbi fbo outp outn vdac vbn vbc vbp             balun_core
+xwire   fbo fbi 0                                               fb_wire
 xfilter outp outn fp fn 0                                       cal_filter
 xcmp    vdd 0 fp fn comp_clk decision                           strongarm
 Coutp   outp 0 {cload}
