@@ -18,10 +18,7 @@ Vsig    sig   0  dc {vcm} ac 1
 Rsig    sig   in 50 noisy=0
 
 * ---------------------------------------------------------------- DUT
-xdut    vdd 0 in outp outn ibias vrefh vrefl comp_clk d5 d4 d3 d2 d1 d0 decision rusty_splitter
-Coutp   outp 0 {cload}
-Coutn   outn 0 {cload}
-.include $ROOT/spice/rusty_splitter.spice
+.include $ROOT/benches/lib/dut.inc
 
 * ---------------------------------------------------------------- trim search
 .include $ROOT/benches/lib/trim_search.inc

@@ -10,7 +10,6 @@ rusty-splitter startup: supply ramp, late bench current, then calibration
 
 * ---------------------------------------------------------------- include
 .include $ROOT/benches/lib/conditions.inc
-.include $ROOT/spice/rusty_splitter.spice
 .include $ROOT/benches/lib/sar_logic.spice
 
 * ---------------------------------------------------------------- options
@@ -42,10 +41,8 @@ Ven     en_src  0  pwl(0 0 {enable_start} 0 {enable_start + 1n} {vdd})
 Ren     en_src  cal_en 100
 
 * ---------------------------------------------------------------- DUT
-xdut    vdd 0 in outp outn ibias vrefh vrefl comp_clk d5 d4 d3 d2 d1 d0 decision rusty_splitter
+.include $ROOT/benches/lib/dut.inc
 xlogic  vddd 0 clk rst_n cal_en decision d5 d4 d3 d2 d1 d0 comp_clk done sat sar_logic
-Coutp   outp 0 {cload}
-Coutn   outn 0 {cload}
 
 * ---------------------------------------------------------------- settled twin
 Vdd_ref    vdd_ref    0 {vdd}
@@ -59,6 +56,7 @@ Vrefl_ref  vrefl_ref  0 {vrefl}
 Vsig_ref   sig_ref    0 {vcm}
 Rsig_ref   sig_ref in_ref 50
 xcore_ref  vdd_ref 0 in_ref fb_ref fb_ref outp_ref outn_ref vdac_ref vbn_ref vbc_ref vbp_ref balun_core
+xwire_ref  fb_ref fb_ref 0                                                fb_wire
 Coutp_ref  outp_ref 0 {cload}
 Coutn_ref  outn_ref 0 {cload}
 
