@@ -11,7 +11,7 @@ XSCHEMRC   := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 
 LEAVES     := main_pair fb_amp bias_mirror rdac6 cal_filter strongarm
 NETLISTS   := $(LEAVES:%=build/netlists/%.spice) build/netlists/balun_core.spice
-BENCHES    := ac loop startup cal system noise comparator dac
+BENCHES    := ac loop startup cal system noise comparator dac tone supply idle
 
 .PHONY: all netlists rtl model deps check main signoff pending clean layout layout-plot crossings $(BENCHES)
 
@@ -92,6 +92,22 @@ CROSSINGS_ARGS ?=
 
 crossings: all
 	$(PYTHON) benches/crossings.py $(CROSSINGS_ARGS)
+
+# ---------------------------------------------------------------- tone levels
+
+# TONE_LEVELS are the differential output levels that the tone is sized for,
+# and the smallest is the reference of the compression. A row missed at a
+# large level still leaves its record, so the table is read whatever the
+# exit status of signoff, and a run that left no record fails there.
+TONE_LEVELS ?= 20m,200m,400m,800m,1000m,1200m,1400m
+TONE_JOBS   ?= 3
+TONE_RUNS   := build/signoff/rusty_splitter.sim.tone/spec/tone
+
+.PHONY: tone-levels
+
+tone-levels: all
+	-$(SIGNOFF) sim $(CONFIG) tone --corner $(CORNER) --at level=$(TONE_LEVELS) -j $(TONE_JOBS)
+	$(PYTHON) benches/measure.py tone-levels $(TONE_RUNS)/$(CORNER)_level_*
 
 # ---------------------------------------------------------------- flow
 

@@ -24,11 +24,15 @@ Rsig    sig   in 50 noisy=0
 .include $ROOT/benches/lib/trim_search.inc
 
 * ---------------------------------------------------------------- analysis
+* One point a summary keeps each device's noise as its own vector in the
+* noise1 plot, and benches/measure.py ranks them from the rawfile.
 .control
 destroy all
-noise v(outp, outn) vsig lin 1 1e6 1e6
+noise v(outp, outn) vsig lin 1 1e6 1e6 1
 let vn_1mhz_nv = 1e9 * inoise_spectrum
 echo "vn_1mhz_nv = $&vn_1mhz_nv"
+set filetype=ascii
+write noise_devices.raw all
 .endc
 
 .end

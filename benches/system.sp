@@ -13,6 +13,9 @@ rusty-splitter system: calibrate, then convert a 10 MHz tone
 * ---------------------------------------------------------------- options
 .option method=gear
 
+* ---------------------------------------------------------------- supply
+Vdd     vdd    0 {vdd}
+
 * ---------------------------------------------------------------- input
 .param tone = 10m
 .param tone_start = 2u

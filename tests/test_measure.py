@@ -204,7 +204,7 @@ def run_measure(bench, folder, check=False):
 
 
 def test_table_round_trip_and_command(tmp_path):
-    write_table(tmp_path / "cal.txt", calibration_table(after=-0.0395))
+    write_table(tmp_path / "cal.txt", supply_table(after=-0.0395))
     result = run_measure("cal", tmp_path, check=True)
     assert "offset_mv = 39.5" in result.stdout
     assert "code = 45" in result.stdout
@@ -273,7 +273,7 @@ def test_time_that_runs_backwards_fails():
 def calibration_with_repeated_stamp(enable=100e-9, done=1.8e-6):
     """The point just after done's edge lies 0.3 fs after the one before it,
     which seven digits print as the same time, as wrdata did."""
-    table = calibration_table(enable=enable, done=done)
+    table = supply_table(after=-0.0395, enable=enable, done=done, move=2.01e-6)
     index = int(np.argmin(np.abs(table["time"] - done)))
     table["time"][index] = done + 3e-16
     for name, column in table.items():
@@ -293,7 +293,7 @@ def test_calibration_through_a_repeated_stamp(tmp_path):
 
 
 def test_calibration_with_time_running_backwards_fails(tmp_path):
-    table = calibration_table()
+    table = supply_table()
     table["time"][[900, 901]] = table["time"][[901, 900]]
     write_table(tmp_path / "cal.txt", table)
     result = run_measure("cal", tmp_path)
@@ -345,3 +345,447 @@ def test_headroom_copy_matches_its_device(copy, netlist, device):
 def test_dac_load_matches_the_replica():
     load = instances(os.path.join(BENCHES, "dac.sp"))["xload"]
     assert load == instances(os.path.join(NETLISTS, "fb_amp.spice"))["xm7"]
+
+
+# ---------------------------------------------------------------- tone
+
+TONE = 10e6
+
+
+def tone_record(hd2_dbc, hd3_dbc, periods=25, output=0.1, gain=7.6, step=0.2e-9, seed=7):
+    """A 10 MHz record on uneven time steps with a settling step in its first
+    four periods, which the last 20 periods must not see."""
+    rng = np.random.default_rng(seed)
+    stop = periods / TONE
+    time = np.concatenate(([0.0], np.cumsum(step * rng.uniform(0.4, 1.0, int(2.5 * stop / step)))))
+    time = np.append(time[time < stop], stop)
+    phase = 2 * np.pi * TONE * time
+    differential = output * (np.sin(phase)
+                             + 10 ** (hd2_dbc / 20) * np.sin(2 * phase + 0.4)
+                             + 10 ** (hd3_dbc / 20) * np.sin(3 * phase + 1.1))
+    differential = differential + np.where(time < 0.4e-6, 0.3, 0.0)
+    return {
+        "time": time,
+        "outp": 1.45 + differential / 2,
+        "outn": 1.45 - differential / 2,
+        "sig": 1.2 + output / gain * np.sin(phase),
+    }
+
+
+@pytest.mark.parametrize("hd2, hd3", [(-36.6, -64.0), (-64.0, -36.6)])
+def test_tone_harmonics_in_either_order(hd2, hd3):
+    figures = measure.tone_figures(tone_record(hd2, hd3))
+    assert figures["hd2_dbc"] == pytest.approx(hd2, abs=0.01)
+    assert figures["hd3_dbc"] == pytest.approx(hd3, abs=0.01)
+    assert figures["fundamental_mvpp"] == pytest.approx(200.0, abs=0.02)
+    assert figures["input_mvpp"] == pytest.approx(200.0 / 7.6, abs=0.01)
+    assert figures["tone_gain_db"] == pytest.approx(20 * np.log10(7.6), abs=0.001)
+
+
+def test_tone_record_too_short_fails():
+    with pytest.raises(measure.MeasureError, match="fewer than 20"):
+        measure.tone_figures(tone_record(-40.0, -60.0, periods=15))
+
+
+def test_tone_record_with_coarse_steps_fails():
+    with pytest.raises(measure.MeasureError, match="time step"):
+        measure.tone_figures(tone_record(-40.0, -60.0, step=1e-9))
+
+
+def test_tone_without_a_source_tone_fails():
+    table = tone_record(-40.0, -60.0)
+    table["sig"] = np.full_like(table["time"], 1.2)
+    with pytest.raises(measure.MeasureError, match="no tone at the source"):
+        measure.tone_figures(table)
+
+
+def test_tone_command_and_garbled_record(tmp_path):
+    write_table(tmp_path / "tone.txt", tone_record(-45.0, -70.0), digits=12)
+    result = run_measure("tone", tmp_path, check=True)
+    figures = dict(line.split(" = ") for line in result.stdout.splitlines())
+    assert float(figures["hd2_dbc"]) == pytest.approx(-45.0, abs=0.01)
+    assert float(figures["hd3_dbc"]) == pytest.approx(-70.0, abs=0.02)
+
+    lines = (tmp_path / "tone.txt").read_text().splitlines()
+    lines[4000] = lines[4000].replace("e", "#", 2)
+    (tmp_path / "tone.txt").write_text("\n".join(lines) + "\n")
+    result = run_measure("tone", tmp_path)
+    assert result.returncode != 0
+    assert "not a number" in result.stderr
+    assert "hd2_dbc" not in result.stdout
+
+
+def test_tone_record_without_the_source_column_fails(tmp_path):
+    table = tone_record(-45.0, -70.0)
+    del table["sig"]
+    write_table(tmp_path / "tone.txt", table)
+    result = run_measure("tone", tmp_path)
+    assert result.returncode != 0
+    assert "missing columns sig" in result.stderr
+
+
+# ---------------------------------------------------------------- compression
+
+def gain_curve(inputs):
+    """Gain in dB that falls by (x / 150)^2 dB with the input x in mVpp."""
+    inputs = np.asarray(inputs, dtype=float)
+    return 17.6 - (inputs / 150.0) ** 2
+
+
+@pytest.mark.parametrize("inputs", [
+    [2.6, 26.0, 52.0, 104.0, 130.0, 156.0, 182.0],
+    [182.0, 52.0, 2.6, 156.0, 26.0, 130.0, 104.0],
+])
+def test_compression_point_in_either_order(inputs):
+    source, output = measure.compression_point(inputs, gain_curve(inputs))
+    # the gain at 2.6 mVpp is the reference, and the fall of 1 dB from it
+    # lies between 130 and 156 mVpp
+    reference = gain_curve([2.6])[0]
+    fallen = reference - gain_curve([130.0, 156.0])
+    where = (1.0 - fallen[0]) / (fallen[1] - fallen[0])
+    expected = 10 ** (np.log10(130.0) + where * np.log10(156.0 / 130.0))
+    assert source == pytest.approx(expected, rel=1e-9)
+    assert 148.0 < source < 152.0
+    assert output == pytest.approx(source * 10 ** ((reference - 1.0) / 20), rel=1e-9)
+
+
+def test_compression_not_reached_fails():
+    inputs = [2.6, 26.0, 52.0]
+    with pytest.raises(measure.MeasureError, match="falls only"):
+        measure.compression_point(inputs, gain_curve(inputs))
+
+
+def test_compression_from_one_level_fails():
+    with pytest.raises(measure.MeasureError, match="two levels"):
+        measure.compression_point([26.0], [17.6])
+
+
+# ---------------------------------------------------------------- supply moves
+
+def supply_table(ends=(1.89, 1.71), calibrated=1.8, slope=-0.76, after=0.008, enable=50e-9,
+                 done=1.65e-6, move=1.86e-6, ramp=50e-9, hold=160e-9, stop=None):
+    """Calibration at `calibrated` volts, then VDD ramps to each of `ends` in
+    turn. The offset moves by `slope` volts a volt of VDD and settles after
+    each ramp with a 10 ns time constant."""
+    corners = [(0.0, calibrated), (move, calibrated)]
+    for end in ends:
+        start = corners[-1][0]
+        corners += [(start + ramp, end), (start + ramp + hold, end)]
+    stop = corners[-1][0] if stop is None else stop
+    table = calibration_table(after=after, enable=enable, done=done, stop=stop)
+    time = table["time"]
+    table["vdd"] = np.interp(time, *zip(*corners))
+    table["vddd"] = np.full_like(time, VDD)
+
+    target = after + slope * (table["vdd"] - calibrated)
+    differential = np.where(time < done, 0.040, after)
+    for index in range(1, len(time)):
+        if time[index] > move:
+            differential[index] = target[index] + (differential[index - 1] - target[index]) * np.exp(-STEP / 10e-9)
+    table["outp"] = 1.4 + differential / 2
+    table["outn"] = 1.4 - differential / 2
+    return table
+
+
+@pytest.mark.parametrize("ends", [(1.89, 1.71), (1.71, 1.89)])
+@pytest.mark.parametrize("slope", [-0.76, 0.76])
+def test_supply_moves_in_either_order(ends, slope):
+    figures = measure.supply_move_figures(supply_table(ends=ends, slope=slope))
+    assert figures["offset_1v89_mv"] == pytest.approx(8.0 + slope * 90.0, abs=0.01)
+    assert figures["offset_1v71_mv"] == pytest.approx(8.0 - slope * 90.0, abs=0.01)
+    assert figures["offset_supply_mv"] == pytest.approx(8.0 + 0.76 * 90.0, abs=0.01)
+
+
+def test_supply_move_from_the_low_end_reads_one_end():
+    figures = measure.supply_move_figures(supply_table(ends=(1.89,), calibrated=1.71, slope=-0.5))
+    assert "offset_1v71_mv" not in figures
+    assert figures["offset_1v89_mv"] == pytest.approx(8.0 - 0.5 * 180.0, abs=0.01)
+    assert figures["offset_supply_mv"] == pytest.approx(82.0, abs=0.01)
+
+
+def test_calibration_figures_stay_put_while_the_supply_moves():
+    moved = measure.calibration_figures(supply_table())
+    still = measure.calibration_figures(calibration_table(after=0.008, enable=50e-9, done=1.65e-6, stop=2.5e-6))
+    assert moved == still
+
+
+def test_run_that_stops_before_the_move_fails():
+    table = supply_table(stop=1.86e-6)
+    with pytest.raises(measure.MeasureError, match=r"never reaches 1\.(71|89) V"):
+        measure.supply_move_figures(table)
+
+
+def test_run_that_stops_during_the_second_hold_fails():
+    table = supply_table(stop=2.17e-6)
+    with pytest.raises(measure.MeasureError, match=r"holds 1\.71 V for 5\d ns"):
+        measure.supply_move_figures(table)
+
+
+def test_supply_that_moves_inside_the_offset_window_fails():
+    with pytest.raises(measure.MeasureError, match="before the offset window"):
+        measure.supply_move_figures(supply_table(move=1.8e-6))
+
+
+def test_supply_moves_through_the_command_and_a_garbled_table(tmp_path):
+    write_table(tmp_path / "cal.txt", supply_table(), digits=10)
+    result = run_measure("cal", tmp_path, check=True)
+    figures = dict(line.split(" = ") for line in result.stdout.splitlines())
+    assert float(figures["offset_supply_mv"]) == pytest.approx(76.4, abs=0.01)
+    assert float(figures["offset_mv"]) == pytest.approx(8.0, abs=0.01)
+
+    lines = (tmp_path / "cal.txt").read_text().splitlines()
+    lines[2200] = lines[2200].replace("e+00", "e+0O", 1)
+    (tmp_path / "cal.txt").write_text("\n".join(lines) + "\n")
+    result = run_measure("cal", tmp_path)
+    assert result.returncode != 0
+    assert "not a number" in result.stderr
+    assert "offset_supply_mv" not in result.stdout
+
+
+def test_cal_table_without_the_logic_supply_fails(tmp_path):
+    table = supply_table()
+    del table["vddd"]
+    write_table(tmp_path / "cal.txt", table)
+    result = run_measure("cal", tmp_path)
+    assert result.returncode != 0
+    assert "missing columns vddd" in result.stderr
+
+
+# ---------------------------------------------------------------- noise by device
+
+EXTRACTED_CORE = """* core as an extraction writes it: one device a finger, series pieces
+.subckt core VDD VSS IN OUT BIAS
+X0 xpair_out1 IN xpair_tail VSS sky130_fd_pr__nfet_01v8 ad=1.16 pd=8.29 as=1.16 ps=8.29 w=2 l=0.5
+X1 xpair_tail IN xpair_out1 VSS sky130_fd_pr__nfet_01v8 ad=1.16 pd=8.29 as=1.16 ps=8.29 w=2 l=0.5
+X2 xpair_tail BIAS VSS VSS sky130_fd_pr__nfet_01v8 ad=1 pd=2 as=1 ps=2 w=4 l=0.5
+X3 VDD net_12_4_70_685 VSS sky130_fd_pr__res_high_po_1p41 l=3
+X4 net_12_4_70_685 net_31_9_52_565 VSS sky130_fd_pr__res_high_po_1p41 l=3
+X5 net_31_9_52_565 xpair_out1 VSS sky130_fd_pr__res_high_po_1p41 l=3
+X6 xpair_out1 OUT VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5
+C0 net_12_4_70_685 VSS 0.8f
+C1 xpair_out1 VSS 2.1f
+.ends core
+"""
+
+SCHEMATIC_CORE = """* core as the schematic writes it: one device with its fingers
+.subckt core VDD VSS IN OUT BIAS
+xpair VDD VSS IN OUT BIAS pair
+.ends core
+
+.subckt pair VDD VSS IN OUT BIAS
+XM1 OUT1 IN TAIL VSS sky130_fd_pr__nfet_01v8 L=0.5 W=4 nf=2
++ ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' m=1
+XM2 TAIL BIAS VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=4 nf=1
+XR1 VDD net1 VSS sky130_fd_pr__res_high_po_1p41 L=3 mult=1 m=1
+XR2 net1 net2 VSS sky130_fd_pr__res_high_po_1p41 L=3 mult=1 m=1
+XR3 net2 OUT1 VSS sky130_fd_pr__res_high_po_1p41 L=3 mult=1 m=1
+XM3 OUT1 OUT VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=1 nf=1
+.ends pair
+"""
+
+NOISE_DECK = """rusty-splitter noise: a title that reads like an element
+.include cells.spice
+Vdd     vdd  0 1.8
+Rsig    sig  in 50 noisy=0
+Rload   out  0 {rload}
+xdut    vdd 0 in out bias macro
+.subckt macro VDD VSS IN OUT BIAS
+xcore   VDD VSS IN OUT BIAS core
+.ends macro
+.control
+xghost a b c d e
+noise v(out) vsig lin 1 1e6 1e6 1
+.endc
+.end
+"""
+
+MOS = "msky130_fd_pr__nfet_01v8"
+
+
+def mos_vectors(path, total, flicker):
+    thermal = np.sqrt(total ** 2 - flicker ** 2)
+    return {f"onoise.m.{path}.{MOS}": total, f"onoise.m.{path}.{MOS}.1overf": flicker,
+            f"onoise.m.{path}.{MOS}.id": thermal, f"onoise.m.{path}.{MOS}.rd": 0.0}
+
+
+def resistor_vectors(path, body, head):
+    vectors = {}
+    for element, value in (("rbody", body), ("rhead", head)):
+        vectors[f"onoise_r.{path}.x0.{element}"] = value
+        vectors[f"onoise_r.{path}.x0.{element}_thermal"] = value
+        vectors[f"onoise_r.{path}.x0.{element}_1overf"] = 0.0
+    return vectors
+
+
+def noise_point(devices, gain=5.0):
+    """Vectors of one noise point: device vectors and the two spectra."""
+    vectors = {}
+    for entry in devices:
+        vectors.update(entry)
+    output = np.sqrt(sum(value ** 2 for name, value in vectors.items()
+                         if (name.startswith("onoise.m.") and name.endswith(MOS))
+                         or name.endswith(".rbody") or name.endswith(".rhead") or name == "onoise_r.rload"))
+    vectors["onoise_spectrum"] = output
+    vectors["inoise_spectrum"] = output / gain
+    return vectors
+
+
+LOAD = {"onoise_r.rload": 0.2e-9, "onoise_r.rload_thermal": 0.2e-9, "onoise_r.rload_1overf": 0.0}
+
+
+def extracted_point(pair=3e-9, tail=2e-9):
+    return noise_point([
+        LOAD,
+        mos_vectors("xdut.xcore.x0", pair, 0.8 * pair),
+        mos_vectors("xdut.xcore.x1", pair, 0.8 * pair),
+        mos_vectors("xdut.xcore.x2", tail, 0.5 * tail),
+        mos_vectors("xdut.xcore.x6", 0.1e-9, 0.0),
+        resistor_vectors("xdut.xcore.x3", 1e-9, 0.5e-9),
+        resistor_vectors("xdut.xcore.x4", 1e-9, 0.5e-9),
+        resistor_vectors("xdut.xcore.x5", 1e-9, 0.5e-9),
+    ])
+
+
+def schematic_point(pair=3e-9, tail=2e-9):
+    return noise_point([
+        LOAD,
+        mos_vectors("xdut.xcore.xpair.xm1", np.sqrt(2) * pair, 0.8 * np.sqrt(2) * pair),
+        mos_vectors("xdut.xcore.xpair.xm2", tail, 0.5 * tail),
+        mos_vectors("xdut.xcore.xpair.xm3", 0.1e-9, 0.0),
+        resistor_vectors("xdut.xcore.xpair.xr1", 1e-9, 0.5e-9),
+        resistor_vectors("xdut.xcore.xpair.xr2", 1e-9, 0.5e-9),
+        resistor_vectors("xdut.xcore.xpair.xr3", 1e-9, 0.5e-9),
+    ])
+
+
+def noise_folder(folder, cells, vectors, digits=15):
+    (folder / "cells.spice").write_text(cells)
+    (folder / "run.sp").write_text(NOISE_DECK)
+    names = ["frequency"] + list(vectors)
+    lines = ["Title: noise point", "Date: none", "Plotname: Noise Spectral Density Curves",
+             "Flags: real", f"No. Variables: {len(names)}", "No. Points: 1", "Variables:"]
+    lines += [f"\t{index}\t{name}\tvoltage-density" for index, name in enumerate(names)]
+    lines.append("Values:")
+    lines.append(f" 0\t{1e6:.{digits}e}")
+    lines += [f"\t{vectors[name]:.{digits}e}" for name in names[1:]]
+    (folder / "noise_devices.raw").write_text("\n".join(lines) + "\n")
+
+
+def leaves_of(tmp_path, cells):
+    (tmp_path / "cells.spice").write_text(cells)
+    (tmp_path / "run.sp").write_text(NOISE_DECK)
+    return measure.flatten(*measure.read_netlist([str(tmp_path / "cells.spice")], str(tmp_path / "run.sp")))
+
+
+def test_flatten_names_nets_from_the_top(tmp_path):
+    leaves = leaves_of(tmp_path, SCHEMATIC_CORE)
+    assert leaves["xdut.xcore.xpair.xm1"] == ("sky130_fd_pr__nfet_01v8",
+                                              ["xdut.xcore.xpair.out1", "in", "xdut.xcore.xpair.tail", "0"])
+    assert leaves["xdut.xcore.xpair.xr3"][1] == ["xdut.xcore.xpair.net2", "xdut.xcore.xpair.out1", "0"]
+    assert leaves["rsig"] == ("r", ["sig", "in"])
+    assert not any(path.startswith("xghost") or path.startswith("rusty") for path in leaves)
+
+
+def test_extracted_fingers_and_series_pieces_are_one_device(tmp_path):
+    leaves = leaves_of(tmp_path, EXTRACTED_CORE)
+    keys, groups = measure.group_devices(leaves)
+    assert keys["xdut.xcore.x0"] == keys["xdut.xcore.x1"]
+    assert keys["xdut.xcore.x0"] != keys["xdut.xcore.x2"]
+    assert keys["xdut.xcore.x3"] == keys["xdut.xcore.x4"] == keys["xdut.xcore.x5"]
+    kind, model, nets, count = groups[keys["xdut.xcore.x4"]]
+    assert (kind, nets, count) == ("resistor", ("vdd", "xdut.xcore.xpair_out1"), 3)
+    assert groups[keys["xdut.xcore.x0"]][3] == 2
+
+
+def test_string_taps_that_reach_a_switch_stay_apart(tmp_path):
+    cells = EXTRACTED_CORE.replace("X6 xpair_out1 OUT VSS VSS", "X6 net_31_9_52_565 OUT VSS VSS")
+    keys, groups = measure.group_devices(leaves_of(tmp_path, cells))
+    assert keys["xdut.xcore.x3"] == keys["xdut.xcore.x4"]
+    assert keys["xdut.xcore.x4"] != keys["xdut.xcore.x5"]
+
+
+@pytest.mark.parametrize("pair, tail", [(3e-9, 2e-9), (2e-9, 3.5e-9)])
+def test_contributors_rank_in_either_order(tmp_path, pair, tail):
+    leaves = leaves_of(tmp_path, EXTRACTED_CORE)
+    vectors = extracted_point(pair, tail)
+    ranked = measure.noise_contributors(vectors, leaves)
+    output = vectors["onoise_spectrum"] ** 2
+    shares = {"pair": 2 * pair ** 2 / output, "tail": tail ** 2 / output}
+    first, second = sorted(shares, key=lambda name: -shares[name])
+    labels = {"pair": "xcore nfet_01v8, gate in, drain and source xcore_xpair_out1 and xcore_xpair_tail, 2 fingers",
+              "tail": "xcore nfet_01v8, gate bias, drain and source ground and xcore_xpair_tail"}
+    assert ranked[0][2] == labels[first] and ranked[1][2] == labels[second]
+    assert ranked[0][0] == pytest.approx(shares[first], rel=1e-9)
+    assert ranked[1][0] == pytest.approx(shares[second], rel=1e-9)
+    assert sum(entry[0] for entry in ranked) == pytest.approx(1.0, rel=1e-9)
+    flicker = {"pair": 0.64, "tail": 0.25}
+    assert ranked[0][1] == pytest.approx(flicker[first], rel=1e-9)
+
+
+def test_schematic_and_extraction_read_alike(tmp_path):
+    (tmp_path / "extracted").mkdir()
+    (tmp_path / "schematic").mkdir()
+    extracted = measure.noise_contributors(extracted_point(), leaves_of(tmp_path / "extracted", EXTRACTED_CORE))
+    schematic = measure.noise_contributors(schematic_point(), leaves_of(tmp_path / "schematic", SCHEMATIC_CORE))
+    assert [share for share, _, _ in extracted] == pytest.approx([share for share, _, _ in schematic], rel=1e-9)
+    assert [re.sub(r", \d+ (fingers|pieces)$", "", label) for _, _, label in extracted] == \
+           [re.sub(r", \d+ (fingers|pieces)$", "", label) for _, _, label in schematic]
+    assert extracted[2][2] == "xcore res_high_po_1p41 from vdd to xcore_xpair_out1, 3 pieces"
+
+
+def test_noise_that_does_not_add_up_fails(tmp_path):
+    vectors = extracted_point()
+    vectors["onoise_spectrum"] *= 1.01
+    with pytest.raises(measure.MeasureError, match="adds up"):
+        measure.noise_contributors(vectors, leaves_of(tmp_path, EXTRACTED_CORE))
+
+
+def test_noise_of_a_device_outside_the_netlist_fails(tmp_path):
+    vectors = extracted_point()
+    vectors.update(mos_vectors("xdut.xcore.x9", 0.0, 0.0))
+    with pytest.raises(measure.MeasureError, match="x9"):
+        measure.noise_contributors(vectors, leaves_of(tmp_path, EXTRACTED_CORE))
+
+
+def test_noise_command_prints_figures_and_labels(tmp_path):
+    noise_folder(tmp_path, EXTRACTED_CORE, extracted_point())
+    result = run_measure("noise", tmp_path, check=True)
+    comments = [line for line in result.stdout.splitlines() if line.startswith("#")]
+    figures = dict(line.split(" = ") for line in result.stdout.splitlines() if not line.startswith("#"))
+    assert comments and all("=" not in line for line in comments)
+    output = 2 * 9e-18 + 4e-18 + 1e-20 + 3 * 1.25e-18 + 4e-20
+    assert float(figures["device1_pct"]) == pytest.approx(100 * 18e-18 / output, rel=1e-5)
+    assert float(figures["device1_nv"]) == pytest.approx(np.sqrt(18e-18) / 5.0 * 1e9, rel=1e-5)
+    assert float(figures["device1_flicker_pct"]) == pytest.approx(64.0, rel=1e-5)
+    assert "device5_pct" in figures and "device6_pct" not in figures
+    listing = (tmp_path / "noise_devices.txt").read_text()
+    assert "3 pieces" in listing
+    assert "rload r from ground to out" in listing
+
+
+def test_garbled_rawfile_fails(tmp_path):
+    noise_folder(tmp_path, EXTRACTED_CORE, extracted_point())
+    path = tmp_path / "noise_devices.raw"
+    lines = path.read_text().splitlines()
+    lines[-3] = "\t3.1e-1O"
+    path.write_text("\n".join(lines) + "\n")
+    result = run_measure("noise", tmp_path)
+    assert result.returncode != 0
+    assert "not a number" in result.stderr
+    assert "device1_pct" not in result.stdout
+
+
+def test_rawfile_with_a_missing_value_fails(tmp_path):
+    noise_folder(tmp_path, EXTRACTED_CORE, extracted_point())
+    path = tmp_path / "noise_devices.raw"
+    path.write_text("\n".join(path.read_text().splitlines()[:-1]) + "\n")
+    with pytest.raises(measure.MeasureError, match="values, expected"):
+        measure.read_raw(str(path))
+
+
+def test_missing_rawfile_fails(tmp_path):
+    (tmp_path / "cells.spice").write_text(EXTRACTED_CORE)
+    (tmp_path / "run.sp").write_text(NOISE_DECK)
+    result = run_measure("noise", tmp_path)
+    assert result.returncode != 0
+    assert "no such rawfile" in result.stderr

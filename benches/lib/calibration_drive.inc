@@ -1,13 +1,12 @@
 * ----------------------------------------------------------------------------
 * calibration_drive.inc  whole circuit with its logic from the reset code
 * ----------------------------------------------------------------------------
-* The deck that includes this gives the input source Vsig on net sig.
+* The deck that includes this gives the input source Vsig on net sig and the
+* macro supply Vdd on net vdd.
 
-.include $ROOT/spice/rusty_splitter.spice
 .include $ROOT/benches/lib/sar_logic.spice
 
 * ---------------------------------------------------------------- supplies
-Vdd     vdd    0 {vdd}
 Vddd    vddd   0 {vdd}
 Vbench  vbench 0 {vdd}
 Ibias   vbench ibias {ibias}
@@ -24,7 +23,5 @@ Ren     en_src  cal_en 100
 
 * ---------------------------------------------------------------- DUT
 Rsig    sig   in 50
-xdut    vdd 0 in outp outn ibias vrefh vrefl comp_clk d5 d4 d3 d2 d1 d0 decision rusty_splitter
+.include $ROOT/benches/lib/dut.inc
 xlogic  vddd 0 clk rst_n cal_en decision d5 d4 d3 d2 d1 d0 comp_clk done sat sar_logic
-Coutp   outp 0 {cload}
-Coutn   outn 0 {cload}
