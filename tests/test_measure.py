@@ -789,3 +789,21 @@ def test_missing_rawfile_fails(tmp_path):
     result = run_measure("noise", tmp_path)
     assert result.returncode != 0
     assert "no such rawfile" in result.stderr
+
+
+def test_tone_levels_table_from_run_folders(tmp_path):
+    folders = []
+    for name, output, gain in (("tt_level_800m", 0.40, 6.4), ("tt_level_20m", 0.01, 7.6),
+                               ("tt_level_400m", 0.20, 7.4)):
+        folder = tmp_path / name
+        folder.mkdir()
+        write_table(folder / "tone.txt", tone_record(-40.0, -60.0, output=output, gain=gain), digits=12)
+        folders.append(str(folder))
+    lines = measure.tone_levels(folders)
+    runs = [line.split()[-1] for line in lines[1:-1]]
+    assert runs == ["tt_level_20m", "tt_level_400m", "tt_level_800m"]
+    fallen = 20 * np.log10(7.6 / 6.4)
+    where = (1.0 - 20 * np.log10(7.6 / 7.4)) / (fallen - 20 * np.log10(7.6 / 7.4))
+    source = 10 ** (np.log10(400 / 7.4) + where * np.log10((800 / 6.4) / (400 / 7.4)))
+    assert lines[-1] == (f"1 dB compression: {source * 7.6 * 10 ** (-1 / 20):.0f} mVpp at the output, "
+                         f"{source:.1f} mVpp at the source")
