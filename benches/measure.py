@@ -1,11 +1,13 @@
 #!/usr/bin/env python3
 # ----------------------------------------------------------------------------
-# measure.py  figures of the transient benches from ngspice tables
+# measure.py  figures of the benches from ngspice tables and rawfiles
 # ----------------------------------------------------------------------------
-"""Reads a table written by ngspice's wrdata (wr_singlescale, wr_vecnames) in
-$SIGNOFF_DIR and prints the bench's figures as "name = number".
+"""Reads what a bench wrote in $SIGNOFF_DIR (a wrdata table with wr_singlescale
+and wr_vecnames, or the noise bench's rawfile and netlists) and prints the
+bench's figures as "name = number".
 
-    python3 benches/measure.py cal|system|startup [FOLDER]
+    python3 benches/measure.py cal|system|startup|tone|noise [FOLDER]
+    python3 benches/measure.py tone-levels FOLDER...
 """
 
 import os
