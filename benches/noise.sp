@@ -18,20 +18,21 @@ Vsig    sig   0  dc {vcm} ac 1
 Rsig    sig   in 50 noisy=0
 
 * ---------------------------------------------------------------- DUT
-xdut    vdd 0 in outp outn ibias vrefh vrefl comp_clk d5 d4 d3 d2 d1 d0 decision cal_done rusty_splitter
-Coutp   outp 0 {cload}
-Coutn   outn 0 {cload}
-.include $ROOT/spice/rusty_splitter.spice
+.include $ROOT/benches/lib/dut.inc
 
 * ---------------------------------------------------------------- trim search
 .include $ROOT/benches/lib/trim_search.inc
 
 * ---------------------------------------------------------------- analysis
+* One point a summary keeps each device's noise as its own vector in the
+* noise1 plot, and benches/measure.py ranks them from the rawfile.
 .control
 destroy all
-noise v(outp, outn) vsig lin 1 1e6 1e6
+noise v(outp, outn) vsig lin 1 1e6 1e6 1
 let vn_1mhz_nv = 1e9 * inoise_spectrum
 echo "vn_1mhz_nv = $&vn_1mhz_nv"
+set filetype=ascii
+write noise_devices.raw all
 .endc
 
 .end

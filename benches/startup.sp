@@ -10,7 +10,6 @@ rusty-splitter startup: supply ramp, late bench current, then calibration
 
 * ---------------------------------------------------------------- include
 .include $ROOT/benches/lib/conditions.inc
-.include $ROOT/spice/rusty_splitter.spice
 .include $ROOT/benches/lib/sar_logic.spice
 
 * ---------------------------------------------------------------- options
@@ -42,10 +41,8 @@ Ven     en_src  0  pwl(0 0 {enable_start} 0 {enable_start + 1n} {vdd})
 Ren     en_src  cal_en 100
 
 * ---------------------------------------------------------------- DUT
-xdut    vdd 0 in outp outn ibias vrefh vrefl comp_clk d5 d4 d3 d2 d1 d0 decision done rusty_splitter
-xlogic  vddd 0 clk rst_n cal_en decision d5 d4 d3 d2 d1 d0 comp_clk done sat sar_logic
-Coutp   outp 0 {cload}
-Coutn   outn 0 {cload}
+.include $ROOT/benches/lib/dut.inc
+xlogic  vddd 0 clk rst_n cal_en decision d5 d4 d3 d2 d1 d0 comp_clk cal_done sat sar_logic
 
 * ---------------------------------------------------------------- settled twin
 Vdd_ref    vdd_ref    0 {vdd}
@@ -59,12 +56,13 @@ Vrefl_ref  vrefl_ref  0 {vrefl}
 Vsig_ref   sig_ref    0 {vcm}
 Rsig_ref   sig_ref in_ref 50
 xcore_ref  vdd_ref 0 in_ref fb_ref fb_ref outp_ref outn_ref vdac_ref vrefh_ref vrefl_ref vbn_ref vbc_ref vbp_ref high_ref balun_core
+xwire_ref  fb_ref fb_ref 0                                                fb_wire
 Coutp_ref  outp_ref 0 {cload}
 Coutn_ref  outn_ref 0 {cload}
 
 * ---------------------------------------------------------------- analysis
 .control
-save outp outn xdut.fp xdut.fn xdut.vbn xdut.vbc xdut.vbp xdut.fb cal_en done comp_clk d5 d4 d3 d2 d1 d0 vdd vdd_ref vbn_ref vbc_ref vbp_ref fb_ref
+save outp outn xdut.fp xdut.fn xdut.vbn xdut.vbc xdut.vbp xdut.fb cal_en cal_done comp_clk d5 d4 d3 d2 d1 d0 vdd vdd_ref vbn_ref vbc_ref vbp_ref fb_ref
 tran 0.5n 3.2u
 let fp = v(xdut.fp)
 let fn = v(xdut.fn)
@@ -76,6 +74,7 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=12
 let fbo_ref = v(fb_ref)
+let done = v(cal_done)
 wrdata startup.txt vdd outp outn fp fn cal_en done comp_clk d5 d4 d3 d2 d1 d0 vbn vbc vbp fbo vdd_ref vbn_ref vbc_ref vbp_ref fbo_ref
 .endc
 

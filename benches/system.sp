@@ -13,6 +13,9 @@ rusty-splitter system: calibrate, then convert a 10 MHz tone
 * ---------------------------------------------------------------- options
 .option method=gear
 
+* ---------------------------------------------------------------- supply
+Vdd     vdd    0 {vdd}
+
 * ---------------------------------------------------------------- input
 .param tone = 10m
 .param tone_start = 2u
@@ -20,7 +23,7 @@ Vsig    sig   0  dc {vcm} sin({vcm} {tone} 10meg {tone_start})
 
 * ---------------------------------------------------------------- analysis
 .control
-save outp outn xdut.fp xdut.fn cal_en done comp_clk d5 d4 d3 d2 d1 d0 vdd sig vdd#branch
+save outp outn xdut.fp xdut.fn cal_en cal_done comp_clk d5 d4 d3 d2 d1 d0 vdd sig vdd#branch
 tran 0.5n 2.3u
 let fp = v(xdut.fp)
 let fn = v(xdut.fn)
@@ -29,6 +32,7 @@ let idd = -i(vdd)
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
+let done = v(cal_done)
 wrdata system.txt vdd outp outn fp fn cal_en done comp_clk d5 d4 d3 d2 d1 d0 vsig idd
 .endc
 
