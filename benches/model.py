@@ -49,6 +49,7 @@ PREAMBLE = """\
 .include {netlist}
 .include {lib}/conditions.inc
 .include {lib}/static_drive.inc
+.include {lib}/../../spice/rusty_splitter.spice
 """
 
 CORE_DECK = """\
@@ -66,14 +67,21 @@ xdac    vdd 0 vrefh vrefl d5 d4 d3 d2 d1 d0 vdac               rdac6
 * ---------------------------------------------------------------- closed loop
 Vddcore vddcore 0 {{vdd}}
 xcore   vddcore 0 in fb fb outp outn vdac vrefh vrefl vbn vbc vbp cal_done           balun_core
+xwire   fb fb 0                                                 fb_wire
 xfilter outp outn fp fn 0                                       cal_filter
 xcmp    vdd 0 fp fn comp_clk decision                           strongarm
 Coutp   outp 0 {{cload}}
 Coutn   outn 0 {{cload}}
 
 * ---------------------------------------------------------------- second gate held
+* The held copy has its own bias mirror and DAC, so that its common mode
+* does not reach the measured core through shared bias nets.
+Vbench_held ibias_held_src 0 {{vdd}}
+Ibias_held ibias_held_src ibias_held {{ibias}}
+xbias_held vdd 0 ibias_held vbn_held vbc_held vbp_held          bias_mirror
+xdac_held  vdd 0 vrefh vrefl d5 d4 d3 d2 d1 d0 vdac_held       rdac6
 Vhold   fb_held 0 {{vcm}}
-xheld   vdd 0 in_held fb_held fbo_held outp_held outn_held vdac vrefh vrefl vbn vbc vbp cal_done balun_core
+xheld   vdd 0 in_held fb_held fbo_held outp_held outn_held vdac_held vrefh vrefl vbn_held vbc_held vbp_held cal_done balun_core
 xfilterh outp_held outn_held fp_held fn_held 0                  cal_filter
 xcmph   vdd 0 fp_held fn_held comp_clk decision_held            strongarm
 Coutph  outp_held 0 {{cload}}
@@ -160,6 +168,7 @@ Rsig    sig   in 50
 xbias   vdd 0 ibias vbn vbc vbp                                 bias_mirror
 xdac    vdd 0 vrefh vrefl d5 d4 d3 d2 d1 d0 vdac               rdac6
 xcore   vdd 0 in fbi fbo outp outn vdac vrefh vrefl vbn vbc vbp cal_done             balun_core
+xwire   fbo fbi 0                                               fb_wire
 xfilter outp outn fp fn 0                                       cal_filter
 xcmp    vdd 0 fp fn comp_clk decision                           strongarm
 Coutp   outp 0 {{cload}}
