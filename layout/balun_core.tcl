@@ -1,7 +1,87 @@
 # ----------------------------------------------------------------------------
-# balun_core.tcl  layout of the main pair and feedback amplifier
+# balun_core.tcl  layout of the balun core
 # ----------------------------------------------------------------------------
 # Coordinates are in um in the frame of the top cell.
+
+# ---------------------------------------------------------------- sizes that move
+
+# M7 copies M1 at its finger width, length and current density, so the two
+# share pair_finger and in_length. At 5.33 um M1 and M2 have six fingers
+# each and M7 two, the fewest with which all three share one centroid. The
+# right half of the pair mirrors pair_half about M7.
+set pair_finger     5.33
+set in_length       0.5
+set fbi_length      0.5
+set pair_half       {pair.M1 pair.M2 pair.M2 pair.M1 pair.M1 pair.M2}
+set replica_fingers 2
+
+# ---------------------------------------------------------------- devices
+
+# finger is the width of one finger, as the generator takes it. fb.MPT
+# stands for MPT1 and MPT2, which share all four nets.
+#   device      type  finger        length       drain  gate   source
+set device_table [subst {
+    pair.M1     nfet  $pair_finger  $in_length   OUTN   IN     SRC
+    pair.M2     nfet  $pair_finger  $fbi_length  OUTP   FBI    SRC
+    pair.M3     nfet  10.42         0.5          SRC    VBC    TAIL
+    pair.M4     nfet  10.42         0.5          TAIL   VBN    VSS
+    rep.M7      nfet  $pair_finger  $in_length   RD     VDAC   RN
+    rep.M8      nfet  10.42         0.5          RN     VBC    RT
+    rep.M9      nfet  10.42         0.5          RT     VBN    VSS
+    rep.M10     pfet  20            0.5          RP     VBP    VDD
+    rep.M11     pfet  20            0.5          VSS    RN     RP
+    fb.M1       pfet  20            0.5          FS     VBP    VDD
+    fb.M2       pfet  20            0.5          VSS    SRC    FS
+    fb.M3       nfet  10            0.5          FBO    FS     FT
+    fb.M4       nfet  10            0.5          FBB    RP     FT
+    fb.M5A      nfet  6             2            FT     G      S5A
+    fb.M5B      nfet  6             2            FT     G      S5B
+    fb.MR       nfet  6             2            X      G      SR
+    fb.MFX      nfet  5             2            VDD    X      XS
+    fb.MFH      nfet  5             2            VDD    VREFH  XR
+    fb.MFL      nfet  5             2            VDD    VREFL  XR
+    fb.MSX      nfet  10            1            XS     VBN    VSS
+    fb.MSR      nfet  10            1            XR     VBN    VSS
+    fb.MPT      pfet  20            0.5          PT     VBP    VDD
+    fb.MPA      pfet  7.5           0.5          DA     XS     PT
+    fb.MPB      pfet  7.5           0.5          G      XR     PT
+    fb.MNA      nfet  3             3            DA     DA     VSS
+    fb.MNB      nfet  3             3            G      DA     VSS
+    fb.MK       nfet  5             0.5          K      VBN    VSS
+    fb.MD       nfet  1             0.5          G      K      VSS
+    fb.MKP1     pfet  0.42          4            KP     VSS    VDD
+    fb.MKP2     pfet  0.42          4            K      VSS    KP
+}]
+set devices {}
+foreach {name type finger length drain gate source} $device_table {
+    dict set devices $name [dict create type $type finger $finger length $length \
+        drain $drain gate $gate source $source]
+}
+
+# Every resistor unit is a res_high_po_1p41 with its lower head on one net
+# and its upper head on the other.
+#   unit        length  lower  upper
+set resistor_table {
+    pair.R1A     4.87   VDD    OUTNM
+    pair.R1B     4.87   OUTN   OUTNM
+    pair.R2A     4.87   VDD    OUTPM
+    pair.R2B     4.87   OUTP   OUTPM
+    fb.R1A      16.12   VDD    FBOM
+    fb.R1B      16.12   FBO    FBOM
+    fb.R2A      16.12   VDD    FBBM
+    fb.R2B      16.12   FBB    FBBM
+    fb.R6A      16.12   VDD    REFM
+    fb.R6B      16.12   X      REFM
+    rep.R3A     16.12   VDD    RDM
+    rep.R3B     16.12   RD     RDM
+    fb.R5A       7.54   S5A    VSS
+    fb.R5B       7.54   S5B    VSS
+    fb.R7        7.54   SR     VSS
+}
+foreach {name length lower upper} $resistor_table {
+    set res_length($name) $length
+    set res_nets($name)   [list $lower $upper]
+}
 
 # ---------------------------------------------------------------- drawing helpers
 
@@ -42,42 +122,16 @@ proc via2 {x y} {
     square via2 $x $y 0.28
 }
 
-proc via12 {x y} {
-    via1 $x $y
-    via2 $x $y
+# metal3 between two metal2 points
+proc riser {x y1 y2} {
+    via2 $x $y1
+    via2 $x $y2
+    vwire m3 $x $y1 $y2
 }
 
 proc pin {name layer x y} {
     box values [um $x]um [um $y]um [um $x]um [um $y]um
     label $name c $layer
-}
-
-# ---------------------------------------------------------------- transistor rows
-
-set pitch 0.79
-
-# gate pad and tap ring centre beyond the diffusion edge, as the kit draws them
-array set pad_offset  {nfet 0.275 pfet 0.32}
-array set ring_offset {nfet 0.785 pfet 0.83}
-
-proc stripe_x {cx nf i} {
-    expr {$cx + ($i - $nf / 2.0) * $::pitch}
-}
-
-proc gate_x {cx nf j} {
-    expr {$cx + ($j + 0.5 - $nf / 2.0) * $::pitch}
-}
-
-proc pad_y {type cy w side} {
-    expr {$cy + $side * ($w / 2.0 + $::pad_offset($type))}
-}
-
-proc ring_half_width {nf} {
-    expr {$nf / 2.0 * $::pitch + 0.57}
-}
-
-proc ring_half_height {type w} {
-    expr {$w / 2.0 + $::ring_offset($type)}
 }
 
 proc place {name cell x y} {
@@ -95,125 +149,260 @@ proc ring_sides {x1 y1 x2 y2} {
     }
 }
 
-proc mos {name type w nf cx cy} {
-    set cell [magic::gencell_makecell sky130::sky130_fd_pr__${type}_01v8 \
-        w $w l 0.5 nf $nf guard 1]
-    place $name $cell $cx $cy
-    set dx [ring_half_width $nf]
-    set dy [ring_half_height $type $w]
-    ring_sides [expr {$cx - $dx}] [expr {$cy - $dy}] [expr {$cx + $dx}] [expr {$cy + $dy}]
+# p-tap ring in substrate, or n-tap ring with its well
+proc tap_ring {type x1 y1 x2 y2} {
+    set well [expr {$type eq "pfet" ? "nwell" : "pwell"}]
+    rect $well [expr {$x1 - 0.265}] [expr {$y1 - 0.265}] [expr {$x2 + 0.265}] [expr {$y2 + 0.265}]
+    box values [um $x1]um [um $y1]um [um $x2]um [um $y2]um
+    if {$type eq "pfet"} {
+        sky130::guard_ring_draw nsc nsd
+    } else {
+        sky130::guard_ring_draw psc psd
+    }
+    ring_sides $x1 $y1 $x2 $y2
 }
 
-# Stripe and gate nets of a row of two-finger units (source, drain, source)
-# with one dummy finger at each end tied to the source net.
-proc unit_row {source drains gates} {
-    set stripes [list $source $source]
-    set fingers [list $source]
-    foreach drain $drains gate $gates {
-        lappend stripes $drain $source
-        lappend fingers $gate $gate
-    }
-    lappend stripes $source
-    lappend fingers $source
-    list $stripes $fingers
+# ---------------------------------------------------------------- transistor rows
+
+# gate pad and tap ring centre beyond the diffusion edge, as the kit draws them
+array set pad_offset  {nfet 0.275 pfet 0.32}
+array set ring_offset {nfet 0.785 pfet 0.83}
+set island_gap 0.5
+
+proc pitch {length} {
+    expr {$length + 0.29}
 }
 
-# Wire the stripes of each net in straps to a metal2 strap at the height that
-# straps gives, join neighbouring gates of one net in metal1 at both pad rows,
-# and via the gates of each net in gate_sides to a strap over the top or
-# bottom pad row. An end finger whose gate net is its outer stripe's net is a
-# dummy and is tied to that stripe over the top pad row.
-proc wire_row {type cx cy w nf stripes gates straps gate_sides} {
-    dict for {net y} $straps {
-        set xs {}
-        for {set i 0} {$i <= $nf} {incr i} {
-            if {[lindex $stripes $i] eq $net} {
-                lappend xs [stripe_x $cx $nf $i]
-                via1 [lindex $xs end] $y
-            }
-        }
-        hwire m2 [expr {[tcl::mathfunc::min {*}$xs] - 0.2}] \
-            [expr {[tcl::mathfunc::max {*}$xs] + 0.2}] $y
-    }
+proc island_width {length count} {
+    expr {$count * [pitch $length] + 0.29}
+}
 
-    foreach side {1 -1} {
-        set y [pad_y $type $cy $w $side]
-        set first 0
-        for {set j 1} {$j <= $nf} {incr j} {
-            if {$j == $nf || [lindex $gates $j] ne [lindex $gates $first]} {
-                hwire m1 [expr {[gate_x $cx $nf $first] - 0.23}] \
-                    [expr {[gate_x $cx $nf [expr {$j - 1}]] + 0.23}] $y 0.23
-                set first $j
-            }
-        }
+# Length and nets (drain, gate, source) of finger i of a sequence. A dummy
+# (dummy:NET) has all three on NET and takes the length of the nearest
+# device with a stripe on NET, or else of the nearest device.
+proc finger {sequence i} {
+    set name [lindex $sequence $i]
+    if {![string match dummy:* $name]} {
+        set device [dict get $::devices $name]
+        return [list [dict get $device length] [dict get $device drain] \
+            [dict get $device gate] [dict get $device source]]
     }
-
-    set top  [expr {$cy + $w / 2.0}]
-    set ypad [pad_y $type $cy $w 1]
-    foreach {j i} [list 0 0 [expr {$nf - 1}] $nf] {
-        if {[lindex $gates $j] eq [lindex $stripes $i]} {
-            set xs [stripe_x $cx $nf $i]
-            set xg [gate_x $cx $nf $j]
-            rect m1 [expr {$xs - 0.115}] [expr {$top - 0.05}] [expr {$xs + 0.115}] [expr {$ypad + 0.115}]
-            rect m1 [expr {min($xs - 0.115, $xg - 0.23)}] [expr {$ypad - 0.115}] \
-                [expr {max($xs + 0.115, $xg + 0.23)}] [expr {$ypad + 0.115}]
-        }
-    }
-
-    # gate vias are 0.26 um tall to keep 0.14 um from the stripe ends
-    dict for {net where} $gate_sides {
-        set y [pad_y $type $cy $w [expr {$where eq "top" ? 1 : -1}]]
-        set xs {}
-        for {set j 0} {$j < $nf} {incr j} {
-            if {[lindex $gates $j] eq $net} {
-                set x [gate_x $cx $nf $j]
-                lappend xs $x
-                foreach layer {m1 m2} {
-                    rect $layer [expr {$x - 0.16}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.13}]
+    set net [string range $name 6 end]
+    foreach wanted [list $net ""] {
+        for {set step 1} {$step < [llength $sequence]} {incr step} {
+            foreach j [list [expr {$i - $step}] [expr {$i + $step}]] {
+                set other [lindex $sequence $j]
+                if {$j < 0 || $other eq "" || [string match dummy:* $other]} continue
+                set device [dict get $::devices $other]
+                if {$wanted eq "" || $wanted in [dict values [dict filter $device key drain source]]} {
+                    return [list [dict get $device length] $net $net $net]
                 }
-                square via1 $x $y 0.26
             }
         }
-        hwire m2 [expr {[tcl::mathfunc::min {*}$xs] - 0.2}] \
-            [expr {[tcl::mathfunc::max {*}$xs] + 0.2}] $y 0.32
     }
+    error "row of dummies only"
 }
 
-# ---------------------------------------------------------------- resistors
+# Split a finger sequence into islands of one diffusion. A finger joins the
+# island before it when it has the same length and a net on the facing
+# stripe, and is turned to face it; the first finger of an island is turned
+# so that the next one can join. Returns {length stripes gates} per island.
+proc split_islands {sequence} {
+    set islands {}
+    set stripes {}
+    set count [llength $sequence]
+    for {set i 0} {$i < $count} {incr i} {
+        lassign [finger $sequence $i] length drain gate source
+        set shared [lindex $stripes end]
+        if {$stripes ne {} && $length == $island_length && $shared in [list $drain $source]} {
+            lappend stripes [expr {$shared eq $source ? $drain : $source}]
+            lappend gates $gate
+            continue
+        }
+        if {$stripes ne {}} {
+            lappend islands [list $island_length $stripes $gates]
+        }
+        set right $drain
+        if {$i + 1 < $count} {
+            lassign [finger $sequence [expr {$i + 1}]] next_length next_drain next_gate next_source
+            set next [list $next_drain $next_source]
+            if {$next_length == $length && $drain ni $next && $source in $next} {
+                set right $source
+            }
+        }
+        set stripes [list [expr {$right eq $drain ? $source : $drain}] $right]
+        set gates   [list $gate]
+        set island_length $length
+    }
+    lappend islands [list $island_length $stripes $gates]
+}
 
-# Every resistor is two series units of res_high_po_1p41. Unit A runs from the
-# first net to the middle one, unit B from the last net to the middle one.
-#   name      unit length (um)   nets
-set resistor_table {
-    pair.R1    4.87    {VDD   OUTNM  OUTN}
-    pair.R2    4.87    {VDD   OUTPM  OUTP}
-    fb.R1     16.12    {VDD   FBOM   FBO}
-    fb.R2     16.12    {VDD   FBBM   FBB}
-    fb.R3     16.12    {VDD   RDM    RD}
-    fb.R4     16.12    {VDD   REFM4  REF1}
-    fb.R5     16.12    {REF1  REFM5  REF2}
-    fb.R6     16.12    {REF2  REFM6  REF3}
-    fb.R7     16.12    {REF3  REFM7  REF4}
-    fb.R8     16.12    {REF4  REFM8  VBF}
+# A row of islands centred on (x, y) in one tap ring, all of one finger
+# width. Neighbouring gates of one net are joined in metal1 on both pad rows,
+# an island's end stripe is tied over the top pad row to a gate of its own
+# net beside it (dummies, diodes), and an end stripe of the ring's net
+# (VSS, or the well's net) is tied to the ring. The row is kept in rows.
+proc row {name type width x y sequence {ring_net VSS}} {
+    foreach device [lsort -unique $sequence] {
+        if {[string match dummy:* $device]} continue
+        if {[dict get $::devices $device type] ne $type ||
+            [dict get $::devices $device finger] != $width} {
+            error "$device does not fit row $name"
+        }
+    }
+    set islands [split_islands $sequence]
+    set total [expr {-$::island_gap}]
+    foreach island $islands {
+        lassign $island length stripes
+        set total [expr {$total + [island_width $length [expr {[llength $stripes] - 1}]] + $::island_gap}]
+    }
+
+    set stripe_list {}
+    set gate_list   {}
+    set left [expr {$x - $total / 2.0}]
+    set pad_top    [expr {$y + $width / 2.0 + $::pad_offset($type)}]
+    set pad_bottom [expr {$y - $width / 2.0 - $::pad_offset($type)}]
+    set index 0
+    foreach island $islands {
+        lassign $island length stripes gates
+        set count [llength $gates]
+        set pitch [pitch $length]
+        set span  [island_width $length $count]
+        set cx    [expr {$left + $span / 2.0}]
+        set cell  [magic::gencell_makecell sky130::sky130_fd_pr__${type}_01v8 \
+            w $width l $length nf $count guard 0]
+        place ${name}_$index $cell $cx $y
+
+        set xs {}
+        for {set i 0} {$i <= $count} {incr i} {
+            lappend xs [expr {$cx + ($i - $count / 2.0) * $pitch}]
+            lappend stripe_list [lindex $xs end] [lindex $stripes $i]
+        }
+        set gs {}
+        for {set j 0} {$j < $count} {incr j} {
+            lappend gs [expr {$cx + ($j + 0.5 - $count / 2.0) * $pitch}]
+            lappend gate_list [lindex $gs end] [lindex $gates $j]
+        }
+
+        set half [expr {($length - 0.04) / 2.0}]
+        foreach ypad [list $pad_top $pad_bottom] {
+            set first 0
+            for {set j 1} {$j <= $count} {incr j} {
+                if {$j == $count || [lindex $gates $j] ne [lindex $gates $first]} {
+                    hwire m1 [expr {[lindex $gs $first] - $half}] \
+                        [expr {[lindex $gs [expr {$j - 1}]] + $half}] $ypad 0.23
+                    set first $j
+                }
+            }
+        }
+
+        set top [expr {$y + $width / 2.0}]
+        for {set i 0} {$i <= $count} {incr i} {
+            set net [lindex $stripes $i]
+            set neighbours {}
+            if {$i > 0}      { lappend neighbours [expr {$i - 1}] }
+            if {$i < $count} { lappend neighbours $i }
+            set same 0
+            foreach j $neighbours {
+                if {[lindex $gates $j] eq $net} { incr same }
+            }
+            if {$same == 0 || $same < [llength $neighbours] && $i != 0 && $i != $count} continue
+            set xs_i [lindex $xs $i]
+            rect m1 [expr {$xs_i - 0.115}] [expr {$top - 0.05}] [expr {$xs_i + 0.115}] [expr {$pad_top + 0.115}]
+            foreach j $neighbours {
+                if {[lindex $gates $j] eq $net} {
+                    set xg [lindex $gs $j]
+                    rect m1 [expr {min($xs_i - 0.115, $xg - $half)}] [expr {$pad_top - 0.115}] \
+                        [expr {max($xs_i + 0.115, $xg + $half)}] [expr {$pad_top + 0.115}]
+                }
+            }
+        }
+        set left [expr {$left + $span + $::island_gap}]
+        incr index
+    }
+
+    set dx [expr {$total / 2.0 + 0.425}]
+    set dy [expr {$width / 2.0 + $::ring_offset($type)}]
+    set ring [list [expr {$x - $dx}] [expr {$y - $dy}] [expr {$x + $dx}] [expr {$y + $dy}]]
+    tap_ring $type {*}$ring
+
+    foreach {end side} [list 1 0 end 2] {
+        if {[lindex $stripe_list $end] eq $ring_net} {
+            set xs_end [lindex $stripe_list [expr {$end eq "end" ? "end-1" : 0}]]
+            hwire m1 $xs_end [lindex $ring $side] $y 0.3
+        }
+    }
+
+    dict set ::rows $name [dict create ring $ring stripes $stripe_list gates $gate_list \
+        top $pad_top bottom $pad_bottom]
 }
-foreach {name length nets} $resistor_table {
-    set res_length($name) $length
-    set res_nets($name)   $nets
+
+proc row_get {name key} {
+    dict get $::rows $name $key
 }
+
+proc stripes_of {name net} {
+    set xs {}
+    foreach {x n} [row_get $name stripes] {
+        if {$n eq $net} { lappend xs $x }
+    }
+    return $xs
+}
+
+proc gates_of {name net} {
+    set xs {}
+    foreach {x n} [row_get $name gates] {
+        if {$n eq $net} { lappend xs $x }
+    }
+    return $xs
+}
+
+proc ring_x {name side} {
+    lindex [row_get $name ring] [expr {$side eq "left" ? 0 : 2}]
+}
+
+proc ring_y {name side} {
+    lindex [row_get $name ring] [expr {$side eq "bottom" ? 1 : 3}]
+}
+
+# metal2 strap of a net over its stripes, reaching also to any x in reach
+proc strap {name net y args} {
+    set xs [stripes_of $name $net]
+    if {$xs eq {}} { error "no $net stripe in $name" }
+    foreach x $xs { via1 $x $y }
+    set all [concat $xs $args]
+    hwire m2 [expr {[tcl::mathfunc::min {*}$all] - 0.2}] [expr {[tcl::mathfunc::max {*}$all] + 0.2}] $y
+}
+
+# metal2 strap of a net over its gates on the top or bottom pad row; the
+# vias are 0.26 um tall to keep 0.14 um from the stripe ends
+proc gate_strap {name net side args} {
+    set y  [row_get $name $side]
+    set xs [gates_of $name $net]
+    if {$xs eq {}} { error "no $net gate in $name" }
+    foreach x $xs {
+        foreach layer {m1 m2} {
+            rect $layer [expr {$x - 0.16}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.13}]
+        }
+        square via1 $x $y 0.26
+    }
+    set all [concat $xs $args]
+    hwire m2 [expr {[tcl::mathfunc::min {*}$all] - 0.2}] [expr {[tcl::mathfunc::max {*}$all] + 0.2}] $y 0.32
+    return $y
+}
+
+# ring side to a metal3 spine in metal2
+proc ring_to_spine {name side y x_spine} {
+    set x [ring_x $name $side]
+    via1 $x $y
+    hwire m2 $x $x_spine $y
+    via2 $x_spine $y
+}
+
+# ---------------------------------------------------------------- resistor arrays
 
 set head      2.16
 set res_pitch 1.89
-
-# lower and upper net of a unit (name:A or name:B)
-proc unit_nets {unit} {
-    lassign [split $unit :] name part
-    set nets $::res_nets($name)
-    if {$part eq "A"} {
-        list [lindex $nets 0] [lindex $nets 1]
-    } else {
-        list [lindex $nets 2] [lindex $nets 1]
-    }
-}
 
 # Unit whose lower contact head starts at y. The kit draws the body 0.16 um
 # shorter than l. Returns the top of the upper head.
@@ -225,54 +414,51 @@ proc res_unit {name l x y} {
     expr {$y + 2 * $::head + $body}
 }
 
-# heads leave the array over the ring's top and bottom, which have no metal1
-proc tap_ring {x1 y1 x2 y2} {
-    rect pwell [expr {$x1 - 0.265}] [expr {$y1 - 0.265}] [expr {$x2 + 0.265}] [expr {$y2 + 0.265}]
-    box values [um $x1]um [um $y1]um [um $x2]um [um $y2]um
-    sky130::guard_ring_draw psc psd
-    ring_sides $x1 $y1 $x2 $y2
-}
-
-# One array in its ring with every lower head at y_res and the dummies tied to
-# the ring. Middle nodes join in metal1 between neighbours, else over metal2
-# straps above the array, innermost lowest; upper heads are extended to their
-# strap, so a unit of another length still connects. Lower heads of one net
-# that are neighbours join in metal1 and VDD heads go to the VDD strap; the
-# rest are returned as {net x ...}, with the ring.
-proc res_array {prefix order x0 dummy_length} {
+# One array in its ring with every lower head at y and the dummies tied to
+# the ring. Upper heads of one net join in metal1 between neighbours, else
+# over metal2 straps above the array, innermost lowest; upper heads on
+# top_rail join the ring in metal1. Lower heads on bottom_rail get a via to
+# a metal2 rail, neighbouring lower heads of one net join in metal1, and the
+# rest leave. Returns the ring, the exits {net x} and the rail's heads.
+proc res_array {prefix order x0 y dummy_length {bottom_rail ""} {top_rail ""}} {
     set tops    {}
     set bottoms {}
     set x_last    [expr {$x0 + ([llength $order] - 1) * $::res_pitch}]
-    set y_top_max [expr {$::y_res + 2 * $::head + $dummy_length - 0.16}]
+    set y_top_max [expr {$y + 2 * $::head + $dummy_length - 0.16}]
 
     set index 0
     foreach unit $order {
         set x [expr {$x0 + $index * $::res_pitch}]
         if {$unit eq "dummy"} {
-            res_unit ${prefix}$index $dummy_length $x $::y_res
+            res_unit ${prefix}$index $dummy_length $x $y
             set side [expr {$index == 0 ? -1 : 1}]
-            foreach y [list [expr {$::y_res + $::head / 2.0}] [expr {$y_top_max - $::head / 2.0}]] {
-                rect m1 $x [expr {$y - 0.5}] [expr {$x + $side * 1.27}] [expr {$y + 0.5}]
+            foreach y_head [list [expr {$y + $::head / 2.0}] [expr {$y_top_max - $::head / 2.0}]] {
+                rect m1 $x [expr {$y_head - 0.5}] [expr {$x + $side * 1.27}] [expr {$y_head + 0.5}]
             }
         } else {
-            set y_top [res_unit ${prefix}$index $::res_length([lindex [split $unit :] 0]) $x $::y_res]
-            lassign [unit_nets $unit] bottom top
+            set y_top [res_unit ${prefix}$index $::res_length($unit) $x $y]
+            lassign $::res_nets($unit) bottom top
             dict lappend tops $top $x $y_top
             lappend bottoms $bottom $x
         }
         incr index
     }
 
-    set ring [list [expr {$x0 - 1.27}] [expr {$::y_res - 0.565}] \
+    set ring [list [expr {$x0 - 1.27}] [expr {$y - 0.565}] \
         [expr {$x_last + 1.27}] [expr {$y_top_max + 0.565}]]
-    tap_ring {*}$ring
+    tap_ring nfet {*}$ring
 
     set spans {}
     dict for {net places} $tops {
+        if {$net eq $top_rail} {
+            set y_head [expr {$y_top_max - $::head / 2.0}]
+            rect m1 [lindex $ring 0] [expr {$y_head - 0.5}] [lindex $ring 2] [expr {$y_head + 0.5}]
+            continue
+        }
         lassign $places x_a y_a x_b y_b
         if {abs($x_b - $x_a) < 1.5 * $::res_pitch} {
-            set y [expr {min($y_a, $y_b)}]
-            rect m1 $x_a [expr {$y - 1.5}] $x_b [expr {$y - 0.5}]
+            set y_join [expr {min($y_a, $y_b)}]
+            rect m1 $x_a [expr {$y_join - 1.5}] $x_b [expr {$y_join - 0.5}]
         } else {
             lappend spans [list [expr {abs($x_b - $x_a)}] $places]
         }
@@ -288,18 +474,19 @@ proc res_array {prefix order x0 dummy_length} {
     }
 
     set exits {}
+    set rail  {}
     foreach {net x} $bottoms {
-        if {[dict exists $exits $net] && abs($x - [dict get $exits $net]) < 1.5 * $::res_pitch} {
-            rect m1 [dict get $exits $net] [expr {$::y_res + 0.3}] $x [expr {$::y_res + 1.9}]
+        if {$net eq $bottom_rail} {
+            via1 $x [expr {$y + 0.6}]
+            lappend rail $x
+        } elseif {[dict exists $exits $net] && abs($x - [dict get $exits $net]) < 1.5 * $::res_pitch} {
+            rect m1 [dict get $exits $net] [expr {$y + 0.3}] $x [expr {$y + 1.9}]
             dict unset exits $net
-        } elseif {$net eq "VDD"} {
-            via1 $x $::y_vdd_strap
-            lappend ::vdd_heads $x
         } else {
             dict set exits $net $x
         }
     }
-    list $exits $ring
+    dict create ring $ring lower $exits rail $rail
 }
 
 # ---------------------------------------------------------------- floorplan
@@ -307,377 +494,431 @@ proc res_array {prefix order x0 dummy_length} {
 cellname rename (UNNAMED) balun_core
 load balun_core
 box values 0 0 0 0
+set rows {}
 
-# main column (tail, pair, RL) and feedback column (fb_amp, RF)
-set col_main 19.0
-set col_fb   50.0
+# main column (tail, pair, RL), feedback column (feedback pair, followers,
+# RF under CG) and reference column (feedback tail, degeneration, X
+# regulation, hold-off)
+set col_a  15.5
+set col_b  46.5
+set col_c  71.0
 
-set y_lower   9.0
-set y_cascode 23.5
-set y_pair    38.1
-set y_fbtail  7.55
-set y_fbpair  20.4
-set y_follow  39.8
-set y_res     52.565
+set y_lower      8.5
+set y_cascode   23.0
+set y_pair      35.5
+set y_res       43.0
+set y_fb_pair    8.5
+set y_follow    28.3
+set y_fb_tail_1  7.3
+set y_fb_tail_2 15.87
+set y_r5        22.5
+set y_follow_x  39.3
+set y_sinks     49.8
+set y_mirror    60.6
+set y_holdoff   66.0
+set y_cg        56.3
 
-set x_replica    26.275
-set x_follow_src 40.54
-set x_follow_rep 59.46
+set x_sinks     67.0
+set x_pair_x    76.0
+set x_mirror    67.0
+set x_md        72.4
+set x_mk        75.0
+set x_holdoff   76.0
 
-set y_vdd_strap [expr {$y_res + 0.6}]
-set y_exit      [expr {$y_res + 1.6}]
+# metal2 runs between the columns
+set y_rail        1.0
+set y_vbn_run     2.0
+set y_rn_under   15.6
+set y_rn_over    31.0
+set y_rd_run     40.6
+set y_x_run      41.4
+set y_vss_r5     30.0
+set y_vss_arrays 50.0
 
-set x_spine_left  1.0
-set x_spine_mid   36.5
-set x_spine_right 64.5
-set x_port        2.2
+# port ends and metal3 tracks
+set x_spine_left    1.0
+set x_port          2.2
+set x_spine_ab     30.0
+set x_rn_channel   31.4
+set x_src          32.2
+set x_fs           40.6
+set x_rp           52.6
+set x_spine_bc     61.2
+set x_x_track      62.6
+set x_g_track      63.4
+set x_xr_sinks     67.0
+set x_xs           70.5
+set x_da           71.4
+set x_xr_pair      75.4
+set x_pt_track     80.9
+set x_vbn_track    81.8
+set x_vdd_track    82.6
+set x_spine_right  84.0
 
-# ---------------------------------------------------------------- main tail, lower row
+# ---------------------------------------------------------------- main tail
 
-# M4 with the two M9 replica units in the middle
-set w_tail 10.42
-set y_vss_lower  [expr {$y_lower - 2.5}]
-set y_tail_lower [expr {$y_lower + 2.5}]
+# M4 with the four M9 fingers in the middle; M3 in two islands with M8
+# between them on a diffusion of its own, because its nets differ
+set tail [concat dummy:VSS [lrepeat 12 pair.M4] [lrepeat 4 rep.M9] [lrepeat 12 pair.M4] dummy:VSS]
+row tail_lower nfet 10.42 $col_a $y_lower $tail
+strap tail_lower VSS  [expr {$y_lower - 2.5}] $x_spine_left
+strap tail_lower TAIL [expr {$y_lower + 2.5}]
+strap tail_lower RT   $y_lower
+set x_vbn_riser [expr {$col_a + 11.5}]
+set y_vbn [gate_strap tail_lower VBN top $x_port $x_vbn_riser]
+via2 $x_spine_left [expr {$y_lower - 2.5}]
 
-set drains [concat [lrepeat 6 TAIL] {RT RT} [lrepeat 6 TAIL]]
-lassign [unit_row VSS $drains [lrepeat 14 VBN]] stripes gates
-mos xtail_lower nfet $w_tail 30 $col_main $y_lower    ;# M4 24 and M9 4 fingers of 10.42 um, as drawn in the schematic
-wire_row nfet $col_main $y_lower $w_tail 30 $stripes $gates \
-    [dict create VSS $y_vss_lower TAIL $y_tail_lower RT $y_lower] [dict create VBN top]
+set cascode [concat dummy:TAIL [lrepeat 12 pair.M3] [lrepeat 4 rep.M8] [lrepeat 12 pair.M3] dummy:TAIL]
+row tail_cascode nfet 10.42 $col_a $y_cascode $cascode
+strap tail_cascode TAIL [expr {$y_cascode - 3.0}]
+strap tail_cascode RT   [expr {$y_cascode - 1.5}]
+strap tail_cascode RN   [expr {$y_cascode + 1.5}]
+strap tail_cascode SRC  [expr {$y_cascode + 3.0}] $x_src
+set y_vbc [gate_strap tail_cascode VBC top $x_port]
+ring_to_spine tail_cascode left $y_cascode $x_spine_left
 
-# ---------------------------------------------------------------- main tail, cascode row
-
-# M3 in two islands of six units with M8 between them on a diffusion of its
-# own, because the replica's source and drain nets differ from the tail's
-set half_side [ring_half_width 13]
-set half_mid  [ring_half_width 4]
-set x_left  [expr {$col_main - $half_mid - $half_side}]
-set x_right [expr {$col_main + $half_mid + $half_side}]
-
-set y_tail_cascode [expr {$y_cascode - 3.0}]
-set y_src_cascode  [expr {$y_cascode + 3.0}]
-set y_vbc          [pad_y nfet $y_cascode $w_tail 1]
-
-mos xcascode_left nfet $w_tail 13 $x_left $y_cascode      ;# M3 12 of 24 fingers, dummy outside
-wire_row nfet $x_left $y_cascode $w_tail 13 \
-    [concat TAIL [lrepeat 6 TAIL SRC] TAIL] [concat TAIL [lrepeat 12 VBC]] \
-    [dict create TAIL $y_tail_cascode SRC $y_src_cascode] [dict create VBC top]
-
-mos xcascode_replica nfet $w_tail 4 $col_main $y_cascode  ;# M8 4 fingers, the lower row's unit
-wire_row nfet $col_main $y_cascode $w_tail 4 {RT RN RT RN RT} [lrepeat 4 VBC] \
-    [dict create RT $y_tail_cascode RN $y_src_cascode] [dict create VBC top]
-
-mos xcascode_right nfet $w_tail 13 $x_right $y_cascode    ;# M3 12 of 24 fingers, dummy outside
-wire_row nfet $x_right $y_cascode $w_tail 13 \
-    [concat [lrepeat 6 TAIL SRC] TAIL TAIL] [concat [lrepeat 12 VBC] TAIL] \
-    [dict create TAIL $y_tail_cascode SRC $y_src_cascode] [dict create VBC top]
-
-# one VBC strap over the three islands
-hwire m2 [gate_x $x_left 13 1] [gate_x $x_right 13 11] $y_vbc 0.32
-
-# tail and replica tail between the rows
-foreach x {10.0 14.0 24.0 28.0} {
-    via2 $x $y_tail_lower
-    via2 $x $y_tail_cascode
-    vwire m3 $x $y_tail_lower $y_tail_cascode
+foreach dx {-9.0 -4.5 4.5 9.0} {
+    riser [expr {$col_a + $dx}] [expr {$y_lower + 2.5}] [expr {$y_cascode - 3.0}]
 }
-via2 $col_main $y_lower
-via2 $col_main $y_tail_cascode
-vwire m3 $col_main $y_lower $y_tail_cascode
+riser $col_a $y_lower [expr {$y_cascode - 1.5}]
 
 # ---------------------------------------------------------------- main pair and replica
 
-# ABBA of two-finger units, A = M1 (IN, OUTN), B = M2 (FBI, OUTP)
-set w_pair 8
-set y_outn_pair [expr {$y_pair + 2.0}]
-set y_outp_pair [expr {$y_pair - 2.0}]
-set y_in  [pad_y nfet $y_pair $w_pair 1]
-set y_fbi [pad_y nfet $y_pair $w_pair -1]
+# Two dummy fingers at each end sit on diffusions of their own with gates on
+# VSS, so LVS drops them; on the pair's diffusion they would be devices that
+# the schematic lacks. M7 has its own diffusion between the halves, with a
+# dummy on RN at each side, so that its fingers are inner ones like most of
+# the pair's.
+set replica [concat dummy:RN [lrepeat $replica_fingers rep.M7] dummy:RN]
+set pair [concat dummy:VSS dummy:VSS $pair_half $replica [lreverse $pair_half] dummy:VSS dummy:VSS]
+row pair nfet $pair_finger $col_a $y_pair $pair
+set y_outn [expr {$y_pair + 2.0}]
+set y_outp [expr {$y_pair + 1.0}]
+set y_src  [expr {$y_pair - 1.0}]
+set y_rn   [expr {$y_pair - 2.0}]
+strap pair OUTN $y_outn
+strap pair OUTP $y_outp
+strap pair RD   $y_pair
+strap pair SRC  $y_src
+strap pair RN   $y_rn
+set y_in  [gate_strap pair IN top $x_port]
+set y_fbi [gate_strap pair FBI bottom $x_port]
+ring_to_spine pair left $y_pair $x_spine_left
 
-lassign [unit_row SRC {OUTN OUTP OUTP OUTN} {IN FBI FBI IN}] stripes gates
-mos xpair nfet $w_pair 10 $col_main $y_pair    ;# M1 and M2 4 fingers of 8 um each, 7 um model bin with M7
-wire_row nfet $col_main $y_pair $w_pair 10 $stripes $gates \
-    [dict create SRC $y_pair OUTN $y_outn_pair OUTP $y_outp_pair] [dict create IN top FBI bottom]
+foreach dx {-3.95 3.95} {
+    riser [expr {$col_a + $dx}] [expr {$y_cascode + 3.0}] $y_src
+}
 
-# M7 beside the pair, one dummy finger on each side
-set w_replica 10.67
-set y_rd_replica [expr {$y_pair + 2.5}]
-set y_rn_replica [expr {$y_pair - 2.5}]
-set y_vdac [pad_y nfet $y_pair $w_replica 1]
+# VDAC leaves M7's gates upwards in metal1, under the IN strap
+set y_vdac [expr {[ring_y pair top] + 0.7}]
+set x_vdac [tcl::mathfunc::min {*}[gates_of pair VDAC]]
+vwire m1 $x_vdac [row_get pair top] [expr {$y_vdac + 0.16}] 0.23
+via1 $x_vdac $y_vdac
+hwire m2 $x_port $x_vdac $y_vdac 0.32
 
-mos xreplica nfet $w_replica 3 $x_replica $y_pair    ;# M7 one finger of 10.67 um, the pair's current density
-wire_row nfet $x_replica $y_pair $w_replica 3 {RD RD RN RN} {RD VDAC RN} \
-    [dict create RD $y_rd_replica RN $y_rn_replica] [dict create VDAC top]
+# ---------------------------------------------------------------- RL
 
-# ---------------------------------------------------------------- feedback tail
-
-# M5 with the four M6 diode fingers in the middle
-set w_fbtail 7.5
-set y_ft_tail  [expr {$y_fbtail + 2.0}]
-set y_vbf_tail [expr {$y_fbtail - 2.0}]
-
-set drains [concat [lrepeat 5 FT] {VBF VBF} [lrepeat 5 FT]]
-lassign [unit_row VSS $drains [lrepeat 12 VBF]] stripes gates
-mos xfbtail nfet $w_fbtail 26 $col_fb $y_fbtail    ;# M5 20 and M6 4 fingers of 7.5 um, the 5:1 mirror
-wire_row nfet $col_fb $y_fbtail $w_fbtail 26 $stripes $gates \
-    [dict create VSS $y_fbtail FT $y_ft_tail VBF $y_vbf_tail] [dict create VBF top]
+# units of each load interleaved A B B A, the two outputs over the pair's centre
+set rl [res_array xrl {dummy pair.R1B pair.R2B pair.R2A pair.R1A dummy} \
+    [expr {$col_a - 1.5 * $res_pitch}] $y_res 4.87 VDD]
+set y_exit [expr {$y_res + 1.6}]
+foreach {net y} [list OUTN $y_outn OUTP $y_outp] {
+    set x [dict get $rl lower $net]
+    via1 $x $y_exit
+    riser $x $y_exit $y
+}
+set rl_ring [dict get $rl ring]
+via1 [lindex $rl_ring 0] $y_vss_arrays
+hwire m2 $x_spine_left [lindex $rl_ring 0] $y_vss_arrays
+via2 $x_spine_left $y_vss_arrays
 
 # ---------------------------------------------------------------- feedback pair
 
 # ABBA ABBA of two-finger units, A = M3 (FS, FBO), B = M4 (RP, FBB)
-set w_fbpair 10
-set y_fbo_pair [expr {$y_fbpair + 2.5}]
-set y_fbb_pair [expr {$y_fbpair - 2.5}]
-
-lassign [unit_row FT {FBO FBB FBB FBO FBO FBB FBB FBO} {FS RP RP FS FS RP RP FS}] stripes gates
-mos xfbpair nfet $w_fbpair 18 $col_fb $y_fbpair    ;# M3 and M4 8 fingers of 10 um each
-wire_row nfet $col_fb $y_fbpair $w_fbpair 18 $stripes $gates \
-    [dict create FT $y_fbpair FBO $y_fbo_pair FBB $y_fbb_pair] [dict create FS top RP bottom]
+set unit {fb.M3 fb.M3 fb.M4 fb.M4 fb.M4 fb.M4 fb.M3 fb.M3}
+row fb_pair nfet 10 $col_b $y_fb_pair [concat dummy:FT $unit $unit dummy:FT]
+strap fb_pair FT  $y_fb_pair
+strap fb_pair FBO [expr {$y_fb_pair + 2.5}]
+strap fb_pair FBB [expr {$y_fb_pair - 2.5}]
+set y_fs_gates [gate_strap fb_pair FS top $x_fs]
+set y_rp_gates [gate_strap fb_pair RP bottom $x_rp]
+ring_to_spine fb_pair left [expr {$y_fb_pair - 4.0}] $x_spine_ab
 
 # ---------------------------------------------------------------- followers
 
-# M2 and M11 mirrored in wells of their own tied to their sources; M1 and M10
-# share the VDD well between them, ABBA with A = M1 (FS) and B = M10 (RP)
-set w_follow 20
-set y_fs_follow [expr {$y_follow + 3.0}]
-set y_rp_follow [expr {$y_follow - 3.0}]
-set y_follow_gates [pad_y pfet $y_follow $w_follow -1]
-set y_vbp          [pad_y pfet $y_follow $w_follow 1]
+# M2 and M11 mirrored in wells of their own tied to their sources; M1, M10
+# and the two MPT units of the X amplifier share the VDD well between them
+set x_follow_src [expr {$col_b - 10.25}]
+set x_follow_rep [expr {$col_b + 10.25}]
+set y_fs [expr {$y_follow + 3.0}]
+set y_rp [expr {$y_follow - 3.0}]
+set y_pt [expr {$y_follow + 6.0}]
 
-lassign [unit_row FS {VSS VSS} {SRC SRC}] stripes gates
-mos xfollow_src pfet $w_follow 6 $x_follow_src $y_follow    ;# M2 4 fingers of 20 um, weak inversion at 40 uA
-wire_row pfet $x_follow_src $y_follow $w_follow 6 $stripes $gates \
-    [dict create FS $y_fs_follow VSS $y_follow] [dict create SRC bottom]
+row follow_src pfet 20 $x_follow_src $y_follow {dummy:FS fb.M2 fb.M2 fb.M2 fb.M2 dummy:FS} FS
+row follow_vdd pfet 20 $col_b $y_follow \
+    {dummy:VDD fb.M1 fb.M1 rep.M10 rep.M10 fb.MPT fb.MPT rep.M10 rep.M10 fb.M1 fb.M1 dummy:VDD} VDD
+row follow_rep pfet 20 $x_follow_rep $y_follow {dummy:RP rep.M11 rep.M11 rep.M11 rep.M11 dummy:RP} RP
 
-lassign [unit_row VDD {FS RP RP FS} [lrepeat 4 VBP]] stripes gates
-mos xfollow_sources pfet $w_follow 10 $col_fb $y_follow    ;# M1 and M10 4 fingers of 20 um each, 40 uA
-wire_row pfet $col_fb $y_follow $w_follow 10 $stripes $gates \
-    [dict create VDD $y_follow FS $y_fs_follow RP $y_rp_follow] [dict create VBP top]
+strap follow_src FS  $y_fs
+strap follow_vdd FS  $y_fs [lindex [stripes_of follow_src FS] 0]
+strap follow_vdd RP  $y_rp
+strap follow_rep RP  $y_rp [lindex [stripes_of follow_vdd RP] 0]
+strap follow_vdd VDD $y_follow
+strap follow_vdd PT  $y_pt $x_pt_track
+strap follow_src VSS $y_follow $x_spine_ab
+strap follow_rep VSS $y_follow $x_spine_bc
+via2 $x_spine_ab $y_follow
+via2 $x_spine_bc $y_follow
+set y_vbp [gate_strap follow_vdd VBP top]
 
-lassign [unit_row RP {VSS VSS} {RN RN}] stripes gates
-mos xfollow_rep pfet $w_follow 6 $x_follow_rep $y_follow    ;# M11 as M2
-wire_row pfet $x_follow_rep $y_follow $w_follow 6 $stripes $gates \
-    [dict create RP $y_rp_follow VSS $y_follow] [dict create RN bottom]
+riser $x_fs $y_fs_gates $y_fs
+riser $x_rp $y_rp_gates $y_rp
 
-# well ties
-set half_follow  [ring_half_width 6]
-set half_sources [ring_half_width 10]
-foreach {x y} [list [expr {$x_follow_src - $half_follow}] $y_fs_follow \
-                    [expr {$x_follow_src + $half_follow}] $y_fs_follow \
-                    [expr {$x_follow_rep - $half_follow}] $y_rp_follow \
-                    [expr {$x_follow_rep + $half_follow}] $y_rp_follow \
-                    [expr {$col_fb - $half_sources}] $y_follow \
-                    [expr {$col_fb + $half_sources}] $y_follow] {
-    via1 $x $y
+# SRC to the SRC follower's gates
+set y_src_gates [gate_strap follow_src SRC bottom $x_src]
+riser $x_src $y_src_gates [expr {$y_cascode + 3.0}]
+
+# RN from M8 up to M7, and under the followers to M11's gates
+set x_rn_main [expr {$col_a - 0.5}]
+riser $x_rn_main [expr {$y_cascode + 1.5}] $y_rn
+via2 $x_rn_main $y_rn_over
+hwire m2 $x_rn_main $x_rn_channel $y_rn_over
+riser $x_rn_channel $y_rn_under $y_rn_over
+hwire m2 $x_rn_channel $x_follow_rep $y_rn_under
+set y_rn_gates [gate_strap follow_rep RN bottom]
+riser $x_follow_rep $y_rn_under $y_rn_gates
+
+# ---------------------------------------------------------------- RF
+
+# The two units of each resistor are mirrored about the centre, and R6 (the
+# tail reference) sits between R1 and R2. RD leaves towards M7, X towards
+# the reference column, and FBB and FBO go down to the feedback pair.
+set rf [res_array xrf {dummy rep.R3B fb.R1A fb.R6A fb.R2B fb.R2A fb.R6B fb.R1B rep.R3A dummy} \
+    [expr {$col_b - 4.5 * $res_pitch}] $y_res 16.12 VDD]
+
+foreach {net y} [list FBB [expr {$y_fb_pair - 2.5}] FBO [expr {$y_fb_pair + 2.5}]] {
+    set x [dict get $rf lower $net]
+    via1 $x $y_exit
+    riser $x $y $y_exit
 }
-hwire m2 [expr {$x_follow_src - $half_follow}] [stripe_x $col_fb 10 8] $y_fs_follow
-hwire m2 [stripe_x $col_fb 10 4] [expr {$x_follow_rep + $half_follow}] $y_rp_follow
-hwire m2 [expr {$col_fb - $half_sources}] [expr {$col_fb + $half_sources}] $y_follow
 
-# ---------------------------------------------------------------- resistor arrays
+set x_rd [dict get $rf lower RD]
+via1 $x_rd $y_exit
+riser $x_rd $y_rd_run $y_exit
+hwire m2 $col_a $x_rd $y_rd_run
+riser $col_a $y_pair $y_rd_run
 
-# RL: the units of each load interleaved A B B A, the two outputs side by side
-# over the pair's centre
-set rl_order {dummy pair.R1:B pair.R2:B pair.R2:A pair.R1:A dummy}
-set x_rl0 [expr {$col_main - 1.5 * $res_pitch}]
+set x_x [dict get $rf lower X]
+via1 $x_x $y_exit
+riser $x_x $y_x_run $y_exit
+hwire m2 $x_x $x_x_track $y_x_run
 
-# RF group: the two units of each resistor mirrored about the centre, so every
-# copy of RF shares one centroid with R1 and R2; FBB and FBO leave over the
-# feedback pair's centre
-set rf_order {dummy fb.R4:A fb.R5:B fb.R6:A fb.R7:B fb.R8:A fb.R1:A fb.R2:A fb.R3:A
-              fb.R3:B fb.R2:B fb.R1:B fb.R8:B fb.R7:A fb.R6:B fb.R5:A fb.R4:B dummy}
-set x_rf0 [expr {$col_fb - 10.5 * $res_pitch}]
-
-set vdd_heads {}
-lassign [res_array xrl $rl_order $x_rl0 4.87] rl_exits rl_ring
-lassign [res_array xrf $rf_order $x_rf0 16.12] rf_exits rf_ring
+set rf_ring [dict get $rf ring]
+via1 [lindex $rf_ring 2] $y_vss_arrays
+hwire m2 [lindex $rf_ring 2] $x_spine_bc $y_vss_arrays
 
 # ---------------------------------------------------------------- VDD
 
-# along the lower heads of both arrays, fed from the follower sources
-set x_vdd_riser 46.0
-hwire m2 [tcl::mathfunc::min {*}$vdd_heads] $x_vdd_riser $y_vdd_strap
-via2 $x_vdd_riser $y_vdd_strap
-via2 $x_vdd_riser $y_follow
-vwire m3 $x_vdd_riser $y_follow $y_vdd_strap
+# rail along the lower heads of RL and RF, fed from the follower sources
+set y_vdd [expr {$y_res + 0.6}]
+set vdd_heads [concat [dict get $rl rail] [dict get $rf rail]]
+hwire m2 [tcl::mathfunc::min {*}$vdd_heads] $x_vdd_track $y_vdd
+riser [lindex [stripes_of follow_vdd VDD] 2] $y_follow $y_vdd
 
-# ---------------------------------------------------------------- outputs
+# ---------------------------------------------------------------- feedback tail
 
-set x_outn [dict get $rl_exits OUTN]
-set x_outp [dict get $rl_exits OUTP]
-foreach {x y} [list $x_outn $y_outn_pair $x_outp $y_outp_pair] {
-    via12 $x $y_exit
-    via2 $x $y
-    vwire m3 $x $y $y_exit
+# Two rows of A B | R R | B A, the second mirrored, so that MR, M5A and M5B
+# share one centroid
+row fb_tail_1 nfet 6 $col_c $y_fb_tail_1 {fb.M5A fb.M5B fb.MR fb.MR fb.M5B fb.M5A}
+row fb_tail_2 nfet 6 $col_c $y_fb_tail_2 {fb.M5B fb.M5A fb.MR fb.MR fb.M5A fb.M5B}
+
+set x_s5a [expr {$col_c - $res_pitch}]
+set x_sr  $col_c
+set x_s5b [expr {$col_c + $res_pitch}]
+foreach name {fb_tail_1 fb_tail_2} y [list $y_fb_tail_1 $y_fb_tail_2] {
+    strap $name S5A [expr {$y + 2.4}] $x_s5a
+    strap $name S5B [expr {$y - 2.4}] $x_s5b
+    strap $name SR  [expr {$y - 1.2}]
+    strap $name X   $y $x_x_track
+    set y_g($name) [gate_strap $name G top $x_g_track]
+    ring_to_spine $name left [expr {$y - 3.2}] $x_spine_bc
 }
-hwire m2 [stripe_x $col_main 10 4] [expr {$x_outp + 0.2}] $y_outp_pair
-
-# ---------------------------------------------------------------- feedback nets from RF
-
-# RD leaves its head in metal2 alone: a lone via2 pad is under the 0.24 um2
-# minimum of metal3
-set x_rd 25.5
-set x_rd_head [dict get $rf_exits RD]
-via1 $x_rd_head $y_exit
-hwire m2 $x_rd $x_rd_head $y_exit
-via2 $x_rd $y_exit
-via2 $x_rd $y_rd_replica
-vwire m3 $x_rd $y_rd_replica $y_exit
-
-set x_fbb [dict get $rf_exits FBB]
-set x_fbo [dict get $rf_exits FBO]
-set x_vbf [dict get $rf_exits VBF]
-foreach {x y} [list $x_fbb $y_fbb_pair $x_fbo $y_fbo_pair $x_vbf $y_vbf_tail] {
-    via12 $x $y_exit
-    via2 $x $y
-    vwire m3 $x $y $y_exit
+strap fb_tail_1 FT [expr {$y_fb_tail_1 + 1.2}] [lindex [stripes_of fb_pair FT] end]
+strap fb_tail_2 FT [expr {$y_fb_tail_2 + 1.2}]
+foreach x [stripes_of fb_tail_2 FT] {
+    riser $x [expr {$y_fb_tail_1 + 1.2}] [expr {$y_fb_tail_2 + 1.2}]
 }
-via2 $x_vbf [pad_y nfet $y_fbtail $w_fbtail 1]
-hwire m2 [stripe_x $col_fb 26 12] [expr {$x_vbf + 0.2}] $y_vbf_tail
+riser $x_s5a [expr {$y_fb_tail_1 + 2.4}] [expr {$y_fb_tail_2 + 2.4}]
+riser $x_s5b [expr {$y_fb_tail_1 - 2.4}] [expr {$y_fb_tail_2 - 2.4}]
+riser $x_sr  [expr {$y_fb_tail_1 - 1.2}] [expr {$y_fb_tail_2 - 1.2}]
 
-# ---------------------------------------------------------------- SRC
+# ---------------------------------------------------------------- degeneration
 
-# cascode drains up to the pair, and across to the SRC follower's gates
-foreach x {15.5 22.5} {
-    via2 $x $y_src_cascode
-    via2 $x $y_pair
-    vwire m3 $x $y_src_cascode $y_pair
+# R5A, R7 and R5B with VSS on their upper heads
+set r5 [res_array xr5 {dummy fb.R5A fb.R7 fb.R5B dummy} \
+    [expr {$col_c - 2 * $res_pitch}] $y_r5 7.54 "" VSS]
+set y_r5_exit [expr {$y_r5 + 1.6}]
+foreach {net y} [list S5A [expr {$y_fb_tail_2 + 2.4}] SR [expr {$y_fb_tail_2 - 1.2}] \
+                      S5B [expr {$y_fb_tail_2 - 2.4}]] {
+    set x [dict get $r5 lower $net]
+    via1 $x $y_r5_exit
+    riser $x $y $y_r5_exit
 }
-set x_src 33.6
-hwire m2 [stripe_x $x_right 13 11] $x_src $y_src_cascode
-via2 $x_src $y_src_cascode
-via2 $x_src $y_follow_gates
-vwire m3 $x_src $y_src_cascode $y_follow_gates
-hwire m2 $x_src [gate_x $x_follow_src 6 1] $y_follow_gates 0.32
+set r5_ring [dict get $r5 ring]
+via1 [lindex $r5_ring 2] $y_vss_r5
+hwire m2 [lindex $r5_ring 2] $x_spine_right $y_vss_r5
+via2 $x_spine_right $y_vss_r5
 
-# ---------------------------------------------------------------- RN
+# ---------------------------------------------------------------- X regulation
 
-# replica tail to M7's source, then under the followers to M11's gates
-set y_rn_over  31.0
-set y_rn_under 27.8
-set x_rn_replica 27.1
-set x_rn_mid     34.6
-set x_rn_right   63.0
-foreach {x y1 y2} [list $col_main $y_src_cascode $y_rn_over \
-                        $x_rn_replica $y_rn_over $y_rn_replica \
-                        $x_rn_mid $y_rn_under $y_rn_over \
-                        $x_rn_right $y_rn_under $y_follow_gates] {
-    via2 $x $y1
-    via2 $x $y2
-    vwire m3 $x $y1 $y2
-}
-hwire m2 $col_main $x_rn_mid $y_rn_over
-hwire m2 $x_rn_mid $x_rn_right $y_rn_under
-hwire m2 [gate_x $x_follow_rep 6 4] $x_rn_right $y_follow_gates 0.32
+# MFX between MFH and MFL, MSX about MSR, MPA about MPB. MPA and MPB are
+# drawn as four 7.5 um fingers each so that the pair's ends fall on PT,
+# whose dummies then share its diffusion; the pair's well is tied to PT.
+row follow_x nfet 5 $col_c $y_follow_x {fb.MFH fb.MFX fb.MFX fb.MFL}
+strap follow_x XR  [expr {$y_follow_x + 1.5}]
+strap follow_x VDD [expr {$y_follow_x - 1.5}] $x_vdd_track
+strap follow_x XS  $y_follow_x $x_xs
+set y_x_gates [gate_strap follow_x X bottom $x_x_track]
+set y_vref    [gate_strap follow_x VREFH top [expr {$col_c - 6.5}]]
+gate_strap follow_x VREFL top [expr {$col_c + 7.0}]
+ring_to_spine follow_x left $y_follow_x $x_spine_bc
 
-# ---------------------------------------------------------------- FS, RP and FT
+row sinks_x nfet 10 $x_sinks $y_sinks {fb.MSX fb.MSR fb.MSR fb.MSX}
+strap sinks_x XS  [expr {$y_sinks + 3.0}] $x_xs
+strap sinks_x XR  [expr {$y_sinks - 3.5}]
+strap sinks_x VSS $y_sinks $x_spine_bc
+via1 [ring_x sinks_x left] $y_sinks
+via2 $x_spine_bc $y_sinks
+set y_vbn_sinks [gate_strap sinks_x VBN top $x_vbn_track]
 
-# FS and RP down to the feedback pair's gates, mirrored about its centre
-set x_fs 44.5
-set x_rp 55.5
-set y_fs_pair [pad_y nfet $y_fbpair $w_fbpair 1]
-set y_rp_pair [pad_y nfet $y_fbpair $w_fbpair -1]
-foreach {x y1 y2} [list $x_fs $y_fs_pair $y_fs_follow $x_rp $y_rp_pair $y_rp_follow] {
-    via2 $x $y1
-    via2 $x $y2
-    vwire m3 $x $y1 $y2
-}
-hwire m2 [gate_x $col_fb 18 14] $x_rp $y_rp_pair 0.32
+row pair_x pfet 7.5 $x_pair_x $y_sinks \
+    {dummy:PT fb.MPA fb.MPA fb.MPB fb.MPB fb.MPB fb.MPB fb.MPA fb.MPA dummy:PT} PT
+strap pair_x PT [expr {$y_sinks + 2.5}] $x_pt_track
+strap pair_x DA $y_sinks $x_da
+strap pair_x G  [expr {$y_sinks - 2.3}] $x_g_track
+set y_xs_gates [gate_strap pair_x XS bottom $x_xs]
+set y_xr_gates [gate_strap pair_x XR top]
 
-set x_ft {43.4 56.6}
-foreach x $x_ft {
-    via2 $x $y_fbpair
-    via2 $x $y_ft_tail
-    vwire m3 $x $y_ft_tail $y_fbpair
-}
-hwire m2 [stripe_x $col_fb 26 2] [expr {[lindex $x_ft 1] + 0.2}] $y_ft_tail
+riser $x_pt_track $y_pt [expr {$y_sinks + 2.5}]
+riser $x_xs       $y_follow_x $y_xs_gates
+riser $x_xs       $y_xs_gates [expr {$y_sinks + 3.0}]
+riser $x_xr_sinks [expr {$y_follow_x + 1.5}] [expr {$y_sinks - 3.5}]
+riser $x_xr_pair  [expr {$y_follow_x + 1.5}] $y_xr_gates
+
+# ---------------------------------------------------------------- mirror and hold-off
+
+row mirror_x   nfet 3    $x_mirror  $y_mirror  {fb.MNA fb.MNB}
+row holdoff_md nfet 1    $x_md      $y_mirror  {fb.MD}
+row holdoff_mk nfet 5    $x_mk      $y_mirror  {fb.MK}
+row holdoff_p  pfet 0.42 $x_holdoff $y_holdoff {fb.MKP1 fb.MKP2} VDD
+
+set x_md_drain [lindex [stripes_of holdoff_md G] 0]
+strap mirror_x DA  [expr {$y_mirror - 1.0}] $x_da
+strap mirror_x G   $y_mirror $x_g_track $x_md_drain
+strap mirror_x VSS [expr {$y_mirror + 1.0}] $x_spine_bc
+via1 $x_md_drain $y_mirror
+via1 [ring_x mirror_x left] [expr {$y_mirror + 1.0}]
+via2 $x_spine_bc [expr {$y_mirror + 1.0}]
+riser $x_da $y_sinks [expr {$y_mirror - 1.0}]
+
+set x_k [lindex [stripes_of holdoff_p K] 0]
+set y_k [gate_strap holdoff_md K top $x_k]
+strap holdoff_mk K $y_k
+via1 $x_k $y_holdoff
+riser $x_k $y_k $y_holdoff
+set y_vbn_mk [gate_strap holdoff_mk VBN top $x_vbn_track]
+rect m1 [ring_x holdoff_md right] [expr {$y_mirror - 0.95}] [ring_x holdoff_mk left] [expr {$y_mirror - 0.65}]
+ring_to_spine holdoff_mk right [expr {$y_mirror - 2.1}] $x_spine_right
+gate_strap holdoff_p VSS bottom $x_spine_right
+via2 $x_spine_right [row_get holdoff_p bottom]
+ring_to_spine holdoff_p right $y_holdoff $x_vdd_track
+
+# ---------------------------------------------------------------- G, X, VBN and VDD tracks
+
+riser $x_g_track $y_g(fb_tail_1) $y_g(fb_tail_2)
+riser $x_g_track $y_g(fb_tail_2) [expr {$y_sinks - 2.3}]
+riser $x_g_track [expr {$y_sinks - 2.3}] $y_mirror
+
+riser $x_x_track $y_fb_tail_1 $y_fb_tail_2
+riser $x_x_track $y_fb_tail_2 $y_x_gates
+riser $x_x_track $y_x_gates $y_x_run
+
+riser $x_vbn_riser $y_vbn_run $y_vbn
+hwire m2 $x_vbn_riser $x_vbn_track $y_vbn_run
+riser $x_vbn_track $y_vbn_run $y_vbn_sinks
+riser $x_vbn_track $y_vbn_sinks $y_vbn_mk
+
+riser $x_vdd_track [expr {$y_follow_x - 1.5}] $y_vdd
+riser $x_vdd_track $y_vdd $y_holdoff
+
+# ---------------------------------------------------------------- CG
+
+# The MIM capacitor sits over the RF array, whose nets need no metal3 there,
+# 1.34 um clear of the exits' metal3 (capm.11). It is turned so that its
+# bottom-plate contact faces away from G; the top plate leaves in metal4 to
+# the G track and the bottom plate joins the VDD rail through a metal3 tab.
+set cell [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w 20 l 20]
+getcell $cell 180 child 0 0 parent [um $col_b]um [um $y_cg]um
+identify xcg
+
+set x_tab [lindex [dict get $rf rail] 0]
+via2 $x_tab $y_vdd
+vwire m3 $x_tab $y_vdd [expr {$y_cg - 9.5}]
+
+# Magic's via3 is the cut with its metal3 enclosure, 0.32 um square
+hwire m4 [expr {$col_b + 9.0}] $x_g_track $y_mirror 0.6
+square m4   $x_g_track $y_mirror 0.4
+square m3   $x_g_track $y_mirror 0.4
+square via3 $x_g_track $y_mirror 0.32
 
 # ---------------------------------------------------------------- ground
 
-# three metal3 spines joined by a rail along the bottom edge
-set y_rail 1.0
-hwire m2 0.5 65.0 $y_rail 1.0
-foreach {x y_top} [list $x_spine_left 57.5 $x_spine_mid $y_follow $x_spine_right 62.0] {
+# metal3 spines joined by a rail along the bottom edge
+hwire m2 0.5 [expr {$x_spine_right + 0.5}] $y_rail 1.0
+foreach {x y_top} [list $x_spine_left $y_vss_arrays $x_spine_ab $y_follow \
+                        $x_spine_bc [expr {$y_mirror + 1.0}] $x_spine_right $y_holdoff] {
     vwire m3 $x 0.5 [expr {$y_top + 0.5}] 1.0
     foreach dx {-0.25 0.25} {
         via2 [expr {$x + $dx}] $y_rail
     }
 }
 
-proc to_spine {x_ring x_spine y} {
-    via1 $x_ring $y
-    hwire m2 $x_ring $x_spine $y
-    via2 $x_spine $y
-}
-
-# tail sources and ring
-set half_lower [ring_half_width 30]
-hwire m2 $x_spine_left [expr {$col_main + $half_lower}] $y_vss_lower
-via2 $x_spine_left $y_vss_lower
-foreach x [list [expr {$col_main - $half_lower}] [expr {$col_main + $half_lower}]] {
-    via1 $x $y_vss_lower
-}
-
-# feedback tail sources and ring
-set half_fbtail [ring_half_width 26]
-hwire m2 $x_spine_mid $x_spine_right $y_fbtail
-via2 $x_spine_mid $y_fbtail
-via2 $x_spine_right $y_fbtail
-foreach x [list [expr {$col_fb - $half_fbtail}] [expr {$col_fb + $half_fbtail}]] {
-    via1 $x $y_fbtail
-}
-
-# follower drains
-hwire m2 $x_spine_mid [stripe_x $x_follow_src 6 4] $y_follow
-via2 $x_spine_mid $y_follow
-hwire m2 [stripe_x $x_follow_rep 6 2] $x_spine_right $y_follow
-via2 $x_spine_right $y_follow
-
-# remaining rings; M7's joins the pair's
-to_spine [expr {$x_left - $half_side}] $x_spine_left $y_cascode
-to_spine [expr {$col_main - [ring_half_width 10]}] $x_spine_left [expr {$y_pair - 1.0}]
-to_spine [expr {$col_fb - [ring_half_width 18]}] $x_spine_mid 24.2
-to_spine [lindex $rl_ring 0] $x_spine_left 57.0
-to_spine [lindex $rf_ring 2] $x_spine_right 62.0
-rect m1 [expr {$col_main + [ring_half_width 10]}] [expr {$y_pair - 0.2}] \
-    [expr {$x_replica - [ring_half_width 3]}] [expr {$y_pair + 0.2}]
-
 # ---------------------------------------------------------------- ports and labels
 
-set y_vbn [pad_y nfet $y_lower $w_tail 1]
-hwire m2 $x_port [gate_x $col_main 30 1] $y_vbn 0.32
-hwire m2 $x_port [gate_x $x_left 13 1] $y_vbc 0.32
-hwire m2 $x_port [gate_x $col_main 10 1] $y_in 0.32
-hwire m2 $x_port [gate_x $col_main 10 3] $y_fbi 0.32
-hwire m2 [gate_x $x_replica 3 1] 29.6 $y_vdac 0.32
-
+# CAL_DONE has no device yet; its pin is a stub at the far edge from FBI
 set x_pin [expr {$x_port + 0.2}]
-pin VDD  m2 27.9 $y_vdd_strap
-pin VSS  m2 20.0 $y_rail
-pin IN   m2 $x_pin $y_in
-pin FBI  m2 $x_pin $y_fbi
-pin FBO  m3 $x_fbo 27.0
-pin OUTP m3 $x_outp 48.0
-pin OUTN m3 $x_outn 48.0
-pin VDAC m2 29.4 $y_vdac
-pin VBN  m2 $x_pin $y_vbn
-pin VBC  m2 $x_pin $y_vbc
-pin VBP  m2 $col_fb $y_vbp
+pin VDD      m2 [expr {$x_vdd_track - 1.0}] $y_vdd
+pin VSS      m2 40.0 $y_rail
+pin IN       m2 $x_pin $y_in
+pin FBI      m2 $x_pin $y_fbi
+pin FBO      m3 [dict get $rf lower FBO] 16.0
+pin OUTP     m3 [dict get $rl lower OUTP] 40.5
+pin OUTN     m3 [dict get $rl lower OUTN] 40.5
+pin VDAC     m2 $x_pin $y_vdac
+pin VREFH    m2 [expr {$col_c - 6.3}] $y_vref
+pin VREFL    m2 [expr {$col_c + 6.8}] $y_vref
+pin VBN      m2 $x_pin $y_vbn
+pin VBC      m2 $x_pin $y_vbc
+pin VBP      m2 $col_b $y_vbp
+hwire m2 82.4 84.5 67.0 0.4
+pin CAL_DONE m2 83.5 67.0
 
 # Inner nets carry the names that benches probe once the core is extracted
 # (xcore.xfb.fs becomes xcore.xfb_fs). Under a layout fault the extraction
 # keeps these label texts; a label with a slash is taken for a hierarchical
 # name and dropped.
-pin SRC        m3 15.5 32.0
-pin xpair_TAIL m3 10.0 16.0
-pin xfb_RT     m3 $col_main 16.0
-pin xfb_RN     m2 30.0 $y_rn_over
-pin xfb_RD     m3 $x_rd 48.0
-pin xfb_FS     m3 $x_fs 27.0
-pin xfb_RP     m3 $x_rp 27.0
-pin xfb_FT     m3 [lindex $x_ft 0] 15.0
-pin xfb_FBB    m3 $x_fbb 27.0
-pin xfb_VBF    m3 $x_vbf 27.0
+pin SRC        m3 [expr {$col_a - 3.95}] 30.0
+pin xpair_TAIL m3 [expr {$col_a - 9.0}] 16.0
+pin RP         m3 $x_rp 16.0
+pin xrep_RN    m3 $x_rn_channel 20.0
+pin xrep_RD    m3 $x_rd 42.0
+pin xrep_RT    m3 $col_a 16.0
+pin xfb_FS     m3 $x_fs 16.0
+pin xfb_FT     m2 59.0 $y_fb_pair
+pin xfb_FBB    m3 [dict get $rf lower FBB] 16.0
+pin xfb_G      m3 $x_g_track 30.0
+pin xfb_X      m3 $x_x_track 30.0
+pin xfb_S5A    m3 $x_s5a 21.0
 
 # ---------------------------------------------------------------- output
 

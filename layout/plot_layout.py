@@ -24,6 +24,8 @@ SHOWN = {
     (68, 20),   # met1
     (69, 20),   # met2
     (70, 20),   # met3
+    (71, 20),   # met4
+    (89, 44),   # capm
     (68, 5),    # met1 labels
     (69, 5),    # met2 labels
     (70, 5),    # met3 labels
