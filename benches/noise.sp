@@ -1,4 +1,4 @@
-rusty-splitter noise: input-referred noise of the calibrated core at 1 MHz
+rusty-splitter noise: input-referred noise of the calibrated core at 1 MHz and its SNR
 * ----------------------------------------------------------------------------
 * noise.sp  input-referred noise from .noise
 * ----------------------------------------------------------------------------
@@ -33,6 +33,14 @@ let vn_1mhz_nv = 1e9 * inoise_spectrum
 echo "vn_1mhz_nv = $&vn_1mhz_nv"
 set filetype=ascii
 write noise_devices.raw all
+
+* output noise integrated from 1 kHz to 100 MHz against a 1 Vpp
+* differential sine (353.6 mV rms)
+noise v(outp, outn) vsig dec 10 1e3 1e8
+let out_rms_uv = 1e6 * onoise_total
+let snr_1vpp_db = 20 * log10(0.3536 / onoise_total)
+echo "out_rms_uv = $&out_rms_uv"
+echo "snr_1vpp_db = $&snr_1vpp_db"
 .endc
 
 .end
