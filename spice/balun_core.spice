@@ -4,8 +4,8 @@
 
 * FBO and FBI stay separate so that benches can break or hold the loop.
 * The level above joins them.
-.subckt balun_core VDD VSS IN FBI FBO OUTP OUTN VDAC VBN VBC VBP
+.subckt balun_core VDD VSS IN FBI FBO OUTP OUTN VDAC VBN VBC VBP CAL_DONE
 xpair VDD VSS IN   FBI  OUTP OUTN SRC VBN VBC     main_pair
-xrep  VDD VSS VDAC RP   VBP  VBN  VBC             fb_replica
+xrep  VDD VSS VDAC RP   VBP  VBN  VBC CAL_DONE    fb_replica
 xfb   VDD VSS SRC  RP   FBO  VBP  VBN VBC         fb_amp
 .ends balun_core

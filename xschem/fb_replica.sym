@@ -36,5 +36,8 @@ T {VBN} -95 34 0 0 0.2 0.2 {}
 B 5 -122.5 77.5 -117.5 82.5 {name=VBC dir=in}
 L 4 -120 80 -100 80 {}
 T {VBC} -95 74 0 0 0.2 0.2 {}
+B 5 -122.5 117.5 -117.5 122.5 {name=CAL_DONE dir=in}
+L 4 -120 120 -100 120 {}
+T {CAL_DONE} -95 114 0 0 0.2 0.2 {}
 T {@symname} -100 -170 0 0 0.3 0.3 {}
 T {@name} 60 -170 0 0 0.2 0.2 {}

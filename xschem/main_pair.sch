@@ -54,9 +54,9 @@ C {lab_pin.sym} 820 -670 0 1 {name=l_R2B_m sig_type=std_logic lab=OUTP}
 C {lab_pin.sym} 800 -700 0 0 {name=l_R2B_b sig_type=std_logic lab=VSS}
 T {matches R1, units interleaved with it} 880 -760 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} -20 -520 0 0 {name=M1
-W=32
-L=0.5
-nf=4
+W=72
+L=1.78
+nf=8
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -71,7 +71,7 @@ C {lab_pin.sym} 0 -550 0 1 {name=l7 sig_type=std_logic lab=OUTN}
 C {lab_pin.sym} 0 -490 0 1 {name=l8 sig_type=std_logic lab=SRC}
 C {lab_pin.sym} -40 -520 0 0 {name=l9 sig_type=std_logic lab=IN}
 C {lab_pin.sym} 0 -520 0 1 {name=l10 sig_type=std_logic lab=VSS}
-T {32/0.5, 4 fingers of 8 um for the ABBA array: gm 1.8 mS at 125 uA} 70 -540 0 0 0.25 0.25 {}
+T {72/1.78, 8 fingers of 9 um: 128 um2, eight times M2, for flicker noise. W/L of 40 keeps VGS at M2's, so SRC and FS stay put} 70 -540 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 680 -520 0 0 {name=M2
 W=32
 L=0.5
@@ -90,9 +90,9 @@ C {lab_pin.sym} 700 -550 0 1 {name=l11 sig_type=std_logic lab=OUTP}
 C {lab_pin.sym} 700 -490 0 1 {name=l12 sig_type=std_logic lab=SRC}
 C {lab_pin.sym} 660 -520 0 0 {name=l13 sig_type=std_logic lab=FBI}
 C {lab_pin.sym} 700 -520 0 1 {name=l14 sig_type=std_logic lab=VSS}
-T {matches M1} 770 -540 0 0 0.25 0.25 {}
-T {8 um fingers share the 7 um model bin} -20 -440 0 0 0.22 0.22 {}
-T {with the 10.67 um replica follower in fb_amp.} -20 -415 0 0 0.22 0.22 {}
+T {32/0.5, kept small because FBI is driven through RF} 770 -540 0 0 0.25 0.25 {}
+T {Fingers of 8 um and more share the 7 um model bin with the} -20 -440 0 0 0.22 0.22 {}
+T {24/1.78 replica follower in fb_replica, which copies M1.} -20 -415 0 0 0.22 0.22 {}
 C {sky130_fd_pr/nfet_01v8.sym} 330 -300 0 0 {name=M3
 W=250
 L=0.5
@@ -131,3 +131,14 @@ C {lab_pin.sym} 350 -130 0 1 {name=l20 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 310 -160 0 0 {name=l21 sig_type=std_logic lab=VBN}
 C {lab_pin.sym} 350 -160 0 1 {name=l22 sig_type=std_logic lab=VSS}
 T {24 units of 10.42 um: 250 uA, VDSAT 60 to 93 mV} 420 -180 0 0 0.25 0.25 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 -300 0 0 {name=C1 model=cap_mim_m3_1 W=25 L=25 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1000 -330 0 1 {name=l_C1_t sig_type=std_logic lab=SRC}
+C {lab_pin.sym} 1000 -270 0 1 {name=l_C1_b sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1120 -300 0 0 {name=C2 model=cap_mim_m3_1 W=25 L=25 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1120 -330 0 1 {name=l_C2_t sig_type=std_logic lab=SRC}
+C {lab_pin.sym} 1120 -270 0 1 {name=l_C2_b sig_type=std_logic lab=VSS}
+T {2 x 1.25 pF on SRC, bottom plate on VSS} 1180 -340 0 0 0.25 0.25 {}
+T {M1's gate-source capacitance exceeds M2's by 0.5 pF and feeds} 1180 -310 0 0 0.22 0.22 {}
+T {IN into SRC as a common-mode output current, which turns the} 1180 -285 0 0 0.22 0.22 {}
+T {50 MHz phase by +6 deg. SRC moves with the input by about} 1180 -260 0 0 0.22 0.22 {}
+T {1/(1+T), so 2.5 pF to VSS draws an opposite current.} 1180 -235 0 0 0.22 0.22 {}
