@@ -12,9 +12,9 @@ V {}
 S {}
 E {}
 L 4 -100 -180 100 -180 {}
-L 4 -100 180 100 180 {}
-L 4 -100 -180 -100 180 {}
-L 4 100 -180 100 180 {}
+L 4 -100 220 100 220 {}
+L 4 -100 -180 -100 220 {}
+L 4 100 -180 100 220 {}
 B 5 -122.5 -162.5 -117.5 -157.5 {name=VDD dir=inout}
 L 4 -120 -160 -100 -160 {}
 T {VDD} -95 -166 0 0 0.2 0.2 {}
@@ -42,5 +42,8 @@ T {VBP} -95 74 0 0 0.2 0.2 {}
 B 5 -122.5 117.5 -117.5 122.5 {name=VBN dir=in}
 L 4 -120 120 -100 120 {}
 T {VBN} -95 114 0 0 0.2 0.2 {}
+B 5 -122.5 157.5 -117.5 162.5 {name=CAL_DONE dir=in}
+L 4 -120 160 -100 160 {}
+T {CAL_DONE} -95 154 0 0 0.2 0.2 {}
 T {@symname} -100 -210 0 0 0.3 0.3 {}
 T {@name} 60 -210 0 0 0.2 0.2 {}

@@ -365,3 +365,8 @@ C {lab_pin.sym} 2160 360 0 0 {name=l_x2_a sig_type=std_logic lab=SWITCH}
 C {lab_pin.sym} 2240 360 0 1 {name=l_x2_y sig_type=std_logic lab=SWITCH_N}
 T {sar_cal sets the final code on the edge that raises CAL_DONE, so M12 must stay on while RP} 1500 460 0 0 0.22 0.22 {}
 T {follows it. M14 charges SWITCH slowly, and M12 opens 140 to 260 ns after CAL_DONE rises.} 1500 485 0 0 0.22 0.22 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 -200 0 0 {name=C1 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1800 -230 0 0 {name=l_C1_t sig_type=std_logic lab=RP}
+C {lab_pin.sym} 1800 -170 0 0 {name=l_C1_b sig_type=std_logic lab=VDD}
+T {0.2 pF to VDD, 1/46 of M16: RP then follows a supply step at 1 MHz by as much as FS does,} 1840 -230 0 0 0.22 0.22 {}
+T {which the filter would otherwise take away from the replica.} 1840 -205 0 0 0.22 0.22 {}
