@@ -38,8 +38,8 @@ xbuf0   c0 0 0 vddd vddd d0 sky130_fd_sc_hd__buf_2
 xdac    vdd 0 vrefh vrefl d5 d4 d3 d2 d1 d0 vdac                rdac6
 
 * ---------------------------------------------------------------- replica gate
-* VDAC drives only the gate of the NMOS replica in fb_amp (M7)
-xload   0 vdac 0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=10.67 nf=1
+* VDAC drives only the gate of the NMOS replica in fb_replica (M7)
+xload   0 vdac 0 0 sky130_fd_pr__nfet_01v8 L=1.78 W=24 nf=2
 + ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
 + pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
 + nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1

@@ -158,6 +158,9 @@ def code_at(table, when, threshold):
 
 CODE_BITS = ["d5", "d4", "d3", "d2", "d1", "d0"]
 OFFSET_WINDOW = 100e-9
+# The filter switch on RP opens 137 to 258 ns after done, and the output is
+# within 0.1 mV of its final value 683 ns after done at the latest.
+OFFSET_DELAY = 700e-9
 SETTLED_AFTER = 90e-9
 
 
@@ -175,11 +178,11 @@ def calibration_figures(table):
 
     enable = crossing(time, table["cal_en"], threshold, "rise")
     done = crossing(time, table["done"], threshold, "rise", after=enable)
-    if time[-1] < done + 2 * OFFSET_WINDOW:
-        raise MeasureError("the run stops less than 200 ns after done")
+    if time[-1] < done + OFFSET_DELAY + OFFSET_WINDOW:
+        raise MeasureError("the run stops before the offset window after done ends")
 
     before = window_mean(time, differential, max(time[0], enable - OFFSET_WINDOW), enable)
-    after = window_mean(time, differential, done + OFFSET_WINDOW, done + 2 * OFFSET_WINDOW)
+    after = window_mean(time, differential, done + OFFSET_DELAY, done + OFFSET_DELAY + OFFSET_WINDOW)
 
     # The comparator input at each clock edge against the output that the
     # same trial code holds just before the next code change, one cycle on.
@@ -218,7 +221,7 @@ def supply_move_figures(table):
     threshold = logic_threshold(table)
     enable = crossing(time, table["cal_en"], threshold, "rise")
     done = crossing(time, table["done"], threshold, "rise", after=enable)
-    quiet_end = done + 2 * OFFSET_WINDOW
+    quiet_end = done + OFFSET_DELAY + OFFSET_WINDOW
     if time[-1] < quiet_end:
         raise MeasureError("the run stops before the offset window after done ends")
     quiet = (time >= enable) & (time <= quiet_end)
@@ -253,7 +256,7 @@ def system_figures(table, frequency=10e6, periods=2):
     time = table["time"]
     threshold = 0.5 * table["vdd"][-1]
     done = crossing(time, table["done"], threshold, "rise")
-    quiet = (time >= done) & (time <= done + 2 * OFFSET_WINDOW)
+    quiet = (time >= done) & (time <= done + OFFSET_DELAY + OFFSET_WINDOW)
     if np.ptp(table["vsig"][quiet]) > 1e-6:
         raise MeasureError("the tone starts before the offset window ends")
     stop = time[-1]

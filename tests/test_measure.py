@@ -26,7 +26,7 @@ def step(time, at, low=0.0, high=VDD):
 
 
 def calibration_table(before=0.040, after=-0.0395, code=45, enable=50e-9, done=1.75e-6,
-                      stop=2.0e-6, filter_errors=(0.0,) * 6):
+                      stop=2.6e-6, filter_errors=(0.0,) * 6):
     time = np.arange(0.0, stop + STEP / 2, STEP)
     differential = np.where(time < done, before, after)
     clock_edges = [enable + (0.3 + 0.2 * index) * 1e-6 for index in range(6)]
@@ -110,8 +110,8 @@ def test_settle_error_is_the_worst_edge_in_either_order(errors, worst):
 
 
 def test_run_that_stops_too_soon_fails():
-    with pytest.raises(measure.MeasureError, match="200 ns"):
-        measure.calibration_figures(calibration_table(done=1.9e-6, stop=2.0e-6))
+    with pytest.raises(measure.MeasureError, match="before the offset window"):
+        measure.calibration_figures(calibration_table(done=1.9e-6, stop=2.5e-6))
 
 
 def test_missing_done_fails():
@@ -124,9 +124,9 @@ def test_missing_done_fails():
 # ---------------------------------------------------------------- system
 
 def system_table(gain=4.0, amplitude=0.01, phase=0.3, current=0.56e-3):
-    table = calibration_table(done=1.75e-6, stop=2.6e-6)
+    table = calibration_table(done=1.75e-6, stop=3.2e-6)
     time = table["time"]
-    tone = np.where(time >= 2.2e-6, amplitude * np.sin(2 * np.pi * 10e6 * time + phase), 0.0)
+    tone = np.where(time >= 2.8e-6, amplitude * np.sin(2 * np.pi * 10e6 * time + phase), 0.0)
     table["vsig"] = 1.2 + tone
     table["outp"] = table["outp"] + gain * tone / 2
     table["outn"] = table["outn"] - gain * tone / 2
@@ -159,7 +159,7 @@ FINALS = {"vbn": 0.62, "vbc": 0.80, "vbp": 0.75, "fbo": 1.2}
 
 
 def startup_table(late_node, late_at, calibration_move=0.0):
-    table = calibration_table(enable=1.2e-6, done=2.9e-6, stop=3.2e-6)
+    table = calibration_table(enable=1.2e-6, done=2.9e-6, stop=3.8e-6)
     time = table["time"]
     table["vdd"] = np.clip(time / 10e-9, 0.0, 1.0) * VDD
     table["vdd_ref"] = np.full_like(time, VDD)
@@ -273,7 +273,7 @@ def test_time_that_runs_backwards_fails():
 def calibration_with_repeated_stamp(enable=100e-9, done=1.8e-6):
     """The point just after done's edge lies 0.3 fs after the one before it,
     which seven digits print as the same time, as wrdata did."""
-    table = supply_table(after=-0.0395, enable=enable, done=done, move=2.01e-6)
+    table = supply_table(after=-0.0395, enable=enable, done=done, move=2.61e-6)
     index = int(np.argmin(np.abs(table["time"] - done)))
     table["time"][index] = done + 3e-16
     for name, column in table.items():
@@ -334,7 +334,7 @@ def instances(path):
     ("xfollower_source", "fb_amp", "xm1"),
     ("xfeedback_pair_a", "fb_amp", "xm3"),
     ("xfeedback_pair_b", "fb_amp", "xm4"),
-    ("xfeedback_tail", "fb_amp", "xm5"),
+    ("xfeedback_tail", "fb_amp", "xm5a"),
 ])
 def test_headroom_copy_matches_its_device(copy, netlist, device):
     copies = instances(os.path.join(BENCHES, "ac.sp"))
@@ -344,7 +344,7 @@ def test_headroom_copy_matches_its_device(copy, netlist, device):
 
 def test_dac_load_matches_the_replica():
     load = instances(os.path.join(BENCHES, "dac.sp"))["xload"]
-    assert load == instances(os.path.join(NETLISTS, "fb_amp.spice"))["xm7"]
+    assert load == instances(os.path.join(NETLISTS, "fb_replica.spice"))["xm7"]
 
 
 # ---------------------------------------------------------------- tone
@@ -463,7 +463,7 @@ def test_compression_from_one_level_fails():
 # ---------------------------------------------------------------- supply moves
 
 def supply_table(ends=(1.89, 1.71), calibrated=1.8, slope=-0.76, after=0.008, enable=50e-9,
-                 done=1.65e-6, move=1.86e-6, ramp=50e-9, hold=160e-9, stop=None):
+                 done=1.65e-6, move=2.46e-6, ramp=50e-9, hold=160e-9, stop=None):
     """Calibration at `calibrated` volts, then VDD ramps to each of `ends` in
     turn. The offset moves by `slope` volts a volt of VDD and settles after
     each ramp with a 10 ns time constant."""
@@ -505,25 +505,25 @@ def test_supply_move_from_the_low_end_reads_one_end():
 
 def test_calibration_figures_stay_put_while_the_supply_moves():
     moved = measure.calibration_figures(supply_table())
-    still = measure.calibration_figures(calibration_table(after=0.008, enable=50e-9, done=1.65e-6, stop=2.5e-6))
+    still = measure.calibration_figures(calibration_table(after=0.008, enable=50e-9, done=1.65e-6, stop=3.1e-6))
     assert moved == still
 
 
 def test_run_that_stops_before_the_move_fails():
-    table = supply_table(stop=1.86e-6)
+    table = supply_table(stop=2.46e-6)
     with pytest.raises(measure.MeasureError, match=r"never reaches 1\.(71|89) V"):
         measure.supply_move_figures(table)
 
 
 def test_run_that_stops_during_the_second_hold_fails():
-    table = supply_table(stop=2.17e-6)
+    table = supply_table(stop=2.77e-6)
     with pytest.raises(measure.MeasureError, match=r"holds 1\.71 V for 5\d ns"):
         measure.supply_move_figures(table)
 
 
 def test_supply_that_moves_inside_the_offset_window_fails():
     with pytest.raises(measure.MeasureError, match="before the offset window"):
-        measure.supply_move_figures(supply_table(move=1.8e-6))
+        measure.supply_move_figures(supply_table(move=2.4e-6))
 
 
 def test_supply_moves_through_the_command_and_a_garbled_table(tmp_path):
