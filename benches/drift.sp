@@ -1,10 +1,11 @@
-rusty-splitter drift: offset after calibration against temperature, code held
+rusty-splitter drift: offset after calibration against temperature and supply, code held
 * ----------------------------------------------------------------------------
-* drift.sp  offset drift with temperature at the trimmed code
+* drift.sp  offset drift with temperature and supply at the trimmed code
 * ----------------------------------------------------------------------------
-* The code is trimmed at the corner's temperature by the operating-point
-* search and held while the die moves to -40 and 105 C. The supply moves are
-* in the cal bench.
+* The code is trimmed at the corner by the operating-point search and held
+* while the die moves to -40 and 105 C, then while the macro supply moves to
+* 1.71 and 1.89 V. These are operating points, so the filters on RP and VBPF
+* have settled; the cal bench reads the supply moves 160 ns after each step.
 
 * ---------------------------------------------------------------- include
 .include $ROOT/benches/lib/conditions.inc
@@ -23,8 +24,19 @@ Rsig    sig   in 50
 * ---------------------------------------------------------------- analysis
 .control
 op
+let vdd_now = v(vdd)
+set vdd_trim = "$&vdd_now"
 let offset_trim_mv = 1000 * (v(outp) - v(outn))
 echo "offset_trim_mv = $&offset_trim_mv"
+alter vdd dc = 1.71
+op
+let offset_1v71_mv = 1000 * (v(outp) - v(outn))
+echo "offset_1v71_mv = $&offset_1v71_mv"
+alter vdd dc = 1.89
+op
+let offset_1v89_mv = 1000 * (v(outp) - v(outn))
+echo "offset_1v89_mv = $&offset_1v89_mv"
+alter vdd dc = $vdd_trim
 option temp = -40
 op
 let offset_cold_mv = 1000 * (v(outp) - v(outn))
