@@ -1,5 +1,5 @@
-balun_core main pair and feedback amplifier
-===========================================
+balun_core main pair, feedback amplifier and replica
+=====================================================
 
 1 Design
 --------
@@ -7,81 +7,119 @@ balun_core main pair and feedback amplifier
 main_pair is a resistor-loaded NMOS pair. IN drives M1, whose drain is OUTN,
 and FBI drives M2, whose drain is OUTP, so V(OUTP) - V(OUTN) rises with IN.
 The coupled source (SRC) sits on a cascoded tail of 24 NMOS units (250 uA),
-with the lower device on VBN and the cascode on VBC.
+with the lower device on VBN and the cascode on VBC. M1 has eight times the
+gate area of M2 (72/1.78 against 32/0.5) at the same W/L within 10 mV of
+VGS, because its flicker noise reaches the input directly, while FBI is
+driven through RF and must not carry more capacitance. Two MIM capacitors
+(2.5 pF in all) hold SRC, which the larger M1 would otherwise pull with IN
+through its gate capacitance (core-in-device-phase).
 
 fb_amp holds the rest of the common-mode loop. A PMOS source follower (M2,
-gate SRC, 40 uA from four VBP units) lifts SRC by one source-gate drop to FS.
-Its n-well is tied to FS, and it runs in weak inversion so that FS stays
-130 mV or more below the saturation limit of its current source at ss_cold.
-FS drives the first gate of the feedback pair (M3, M4), whose first drain is
-FBO. A rise of SRC therefore lowers FBO, and the loop closes through FBI with
-one inversion.
+gate SRC, 40 uA from four VBP units) lifts SRC by one source-gate drop to FS,
+and FS drives the first gate of the feedback pair (M3, M4), whose first
+drain is FBO. A rise of SRC therefore lowers FBO, and the loop closes through
+FBI with one inversion. The follower's source M1 takes its gate from VBPF, a
+copy of VBP filtered to 38 kHz (R8, C2) after CAL_DONE, because the noise of
+the bias mirror's VBP leg otherwise reaches FS.
 
-The second gate of the feedback pair is driven from VDAC through a replica
-of the same two level shifts. M7 is an NMOS follower at the main-pair current
-density (W scaled by 41.7/125, same L), sunk by four cascoded units, and its
-drain resistor R3 drops about the same 0.35 V as RL (0.33 V), so that its
-drain-source voltage also matches. M11 copies the SRC follower. The two shifts cancel, so the DAC
-null sits near 1.2 V at every corner.
+The feedback tail carries 2 (VDD - X) / RF, where X is held at the midpoint
+of VREFH and VREFL. One copy of RF (R6) runs from VDD to X into MR, and two
+degenerated copies of MR (M5A, M5B) form the tail, so each half of the
+feedback pair carries (VDD - X) / RF at the null and FBO = X whatever the
+supply. An amplifier holds X: NMOS followers shift X and the reference
+midpoint down by one VGS (MFX against MFH and MFL), and a PMOS pair (MPA,
+MPB) with an NMOS mirror drives G, the gate of MR and the tail. CG (0.8 pF
+from G to VDD) sets the loop's dominant pole and carries a supply step to G
+before the loop acts. A hold-off (MKP1, MKP2, MK, MD) keeps G at VSS while
+IBIAS is absent, so the macro then draws no current. The first release's
+tail, a mirror of a diode fed through five copies of RF, had a VGS
+intercept and left half of a supply change on FBO (design review, T1).
 
-The feedback tail (M5, 20 fingers) is not biased from VBN. It mirrors 5:1
-a diode (M6, four fingers of the same width) fed through five series copies of RF, so the tail
-carries (VDD - VBF) / RF and the drop across RF is (VDD - VBF) / 2. The
-resistor corner then cancels in the DAC null and half of a supply change
-reaches FBO, and the null no longer depends on the bias current. The
-reference leg adds 29 uA at tt. This is the resistor-referenced tail of the
-architecture (section 5). The first cut with a VBN tail is described in
-core-null-window.
+fb_replica drives the feedback pair's second gate (RP) from VDAC through a
+replica of the two level shifts: an NMOS follower M7 at M1's density and
+length, sunk by four units of the main tail, then a PMOS follower (M10, M11)
+at the density of fb_amp's M2. The two shifts cancel, so the DAC null sits
+near 1.2 V at every corner. A 13 us low-pass filter (R4, 1.42 MOhm; M16,
+9.3 pF) quiets RP after calibration, and the pfet M12 bypasses it while
+CAL_DONE is low, so that the 100 ns trials and the start-up are not slowed.
+M12 opens 137 to 258 ns after CAL_DONE through a slow gate drive (M14, M17),
+because sar_cal sets the final code on the edge that raises done, and a
+dummy (M13) takes back its charge. C1 (0.2 pF from RP to VDD) gives RP at
+1 MHz the supply step that FS carries, which the filter would otherwise
+remove (core-replica-filter-supply).
 
-Every finger is 8 um wide or more, so each device is evaluated in the model
-bin of its own width whatever ngspice compatibility mode is set (see
-core-replica-bins).
+Every finger of a matched device lies in the kit's model bin of its own
+width whatever ngspice compatibility mode is set where the layout allows it
+(see core-replica-bins); the devices of the new reference have fingers of
+5 to 15 um.
 
-balun_core (spice/balun_core.spice) instantiates the two blocks. FBO and FBI
-are separate ports, and the level above joins them.
+balun_core (spice/balun_core.spice) instantiates the three blocks. FBO and
+FBI are separate ports, and the level above joins them.
 
 2 Ports
 -------
 
 The subcircuits are netlisted with the ports below, in this order.
 
-=========== ============================================================
+=========== =====================================================================
 Subcircuit  Ports
-=========== ============================================================
+=========== =====================================================================
 main_pair   VDD VSS IN FBI OUTP OUTN SRC VBN VBC
-fb_amp      VDD VSS SRC VDAC FBO VBP VBN VBC
-balun_core  VDD VSS IN FBI FBO OUTP OUTN VDAC VBN VBC VBP
-=========== ============================================================
+fb_replica  VDD VSS VDAC RP VBP VBN VBC CAL_DONE
+fb_amp      VDD VSS SRC RP FBO VREFH VREFL VBP VBN CAL_DONE
+balun_core  VDD VSS IN FBI FBO OUTP OUTN VDAC VREFH VREFL VBN VBC VBP CAL_DONE
+=========== =====================================================================
 
-VDAC drives the gate of M7 only. VBN, VBC and VBP drive gates only.
+VDAC drives the gate of M7 only. VREFH and VREFL drive the gates of MFH and
+MFL only. VBN, VBC and VBP drive gates only. CAL_DONE drives two kit
+inverters.
 
 3 Devices
 ---------
 
-The sizes and the reason for each are listed below, as drawn (the schematic
-carries the same reason beside each device). Every resistor is two series
-units of the 1.41 um res_high_po, as in the layout, with the unit length
-shortened to hold the value with both contact heads (design review, finding
-D1). The finger counts are even for the common-centroid and interleaved
-arrays of the layout.
+The sizes and the reason for each are listed below (the schematic carries
+the same reason beside each device). Every resistor of a matched group is
+series units of the 1.41 um res_high_po, as in the layout, with the unit
+length shortened to hold the value with both contact heads (design review,
+finding D1). The filter resistors match nothing and carry no DC current, so
+they use the 0.35 um unit.
 
-=================== ================================ =============================================
+=================== ================================ ================================================
 Device              Size                             Reason
-=================== ================================ =============================================
-main_pair M1, M2    nfet W 32, L 0.5, nf 4           gm 1.8 mS at 125 uA, 8 um fingers for ABBA
+=================== ================================ ================================================
+main_pair M1        nfet W 72, L 1.78, nf 8          eight times the gate area of M2 for flicker noise
+main_pair M2        nfet W 32, L 0.5, nf 4           FBI side kept small: FBI is driven through RF
+main_pair C1, C2    MIM 25 x 25 um                   2.5 pF on SRC, phase at 50 MHz inside its row
 main_pair R1, R2    2 x res_high_po 1.41 x 4.87      2.80 kOhm, output common mode VDD - 0.35 V
 main_pair M3, M4    nfet W 250, L 0.5, nf 24         24 cascode and 24 lower units, 250 uA
-fb_amp M2, M11      pfet W 80, L 0.5, nf 4           weak inversion at 40 uA, n-well on source
-fb_amp M1, M10      pfet W 80, L 0.5, nf 4           four VBP units, 40 uA
+fb_amp M1           pfet W 80, L 0.5, nf 4           four VBP units, 40 uA, gate on VBPF
+fb_amp M2           pfet W 80, L 0.5, nf 4           weak inversion at 40 uA, n-well on FS
+fb_amp R8, C2       18 x res_high_po 0.35 x 118, MIM 2.1 MOhm over an n-well on VDD and 2 pF to VDD
+                    32 x 32 um
+fb_amp M7           nfet W 1, L 0.15                 bypass of R8 until CAL_DONE
 fb_amp M3, M4       nfet W 80, L 0.5, nf 8           gm 1.50 mS at 73 uA, A = gm RF / 2 = 6.0
-fb_amp R1, R2       2 x res_high_po 1.41 x 16.12     8.0 kOhm, FBO at 1.2 V at tt
-fb_amp M5           nfet W 150, L 0.5, nf 20         tail, 5 x the reference, 145 uA at tt
-fb_amp M6           nfet W 30, L 0.5, nf 4           reference diode, middle of the tail array
-fb_amp R4 to R8     2 x res_high_po 1.41 x 16.12     five copies of RF, reference resistor
-fb_amp M7           nfet W 10.67, L 0.5, nf 1        main-pair density at 41.7 uA
-fb_amp R3           2 x res_high_po 1.41 x 16.12     8.0 kOhm, M7 drain near the main-pair level
-fb_amp M8, M9       nfet W 41.67, L 0.5, nf 4        four units of the main tail array, 41.7 uA
-=================== ================================ =============================================
+fb_amp R1, R2       2 x res_high_po 1.41 x 16.12     8.0 kOhm, FBO at 1.2 V
+fb_amp R6           2 x res_high_po 1.41 x 16.12     copy of RF from VDD to X
+fb_amp MR, M5A, M5B nfet W 24, L 2, nf 4             reference and two tail copies, L 2 for flicker
+fb_amp R7, R5A, R5B res_high_po 1.41 x 7.54          2.0 kOhm degeneration, 0.15 to 0.19 V
+fb_amp MFX          nfet W 10, L 2, nf 2             level shift of X in strong inversion
+fb_amp MFH, MFL     nfet W 5, L 2                    level shift of the reference midpoint
+fb_amp MSX, MSR     nfet W 20, L 1, nf 2             about 10 uA each from VBN
+fb_amp MPA, MPB     pfet W 30, L 0.5, nf 2           PMOS pair, own n-well on PT
+fb_amp MPT1, MPT2   pfet W 20, L 0.5                 two VBP units, 20 uA
+fb_amp MNA, MNB     nfet W 3, L 3                    low-gm mirror, little noise
+fb_amp CG           MIM 20 x 20 um                   0.8 pF from G to VDD, dominant pole
+fb_amp MKP1, MKP2   pfet W 0.42, L 4                 pull-up of the hold-off, under 1 uA
+fb_amp MK, MD       nfet W 5 and 1, L 0.5            hold G at VSS without IBIAS
+fb_replica M7       nfet W 24, L 1.78, nf 2          M1's density at 41.7 uA
+fb_replica R3       2 x res_high_po 1.41 x 16.12     8.0 kOhm, M7 drain near the main-pair level
+fb_replica M8, M9   nfet W 41.67, L 0.5, nf 4        four units of the main tail array, 41.7 uA
+fb_replica M10, M11 pfet W 240, L 0.5, nf 12         fb_amp's follower density at 120 uA
+fb_replica R4, M16  12 x res_high_po 0.35 x 118,     RP filter of 13 us
+                    nfet W 120, L 10, nf 6
+fb_replica M12, M13 pfet W 32 and 4.5, L 0.15        bypass and its charge dummy
+fb_replica C1       MIM 10 x 10 um                   0.2 pF from RP to VDD
+=================== ================================ ================================================
 
 The drawn blocks carry no wire estimates: the extraction of the layout
 brings the wiring (layout-balun-core).
@@ -89,8 +127,9 @@ brings the wiring (layout-balun-core).
 4 Performance
 -------------
 
-The figures of this section are those of the first cut (one-piece resistors,
-odd finger counts, wire estimates), kept as the record of its design. The
+The figures of this section are those of the first release's first cut
+(one-piece resistors, odd finger counts, wire estimates, the five-copy tail
+reference and a symmetric pair), kept as the record of its design. The
 figures of the drawn core over the corners and the crossings are in the
 README and in the crossings table. They came from ngspice runs of the
 schematic netlists (kit junction areas, wire estimates) with 250 fF on each
