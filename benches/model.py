@@ -17,6 +17,7 @@ ROOT = Path(__file__).resolve().parent.parent
 LIB = ROOT / "benches" / "lib"
 
 TONE_HZ = 10e6
+REFERENCE_HZ = 1e6
 OUTPUT_PP = 0.2
 SETTLE_PERIODS = 3
 RECORD_PERIODS = 8
@@ -32,8 +33,11 @@ BOUNDS = {
     "gm_rl":          (0.5, 50),
     "rl_ohm":         (100, 100e3),
     "cout_ff":        (0, 2000),
+    "c_feed_ff":      (0, 2000),
+    "ratio":          (0.1, 10),
     "t0":             (0.05, 100),
     "f_loop_mhz":     (1, 10e3),
+    "q_loop":         (0.05, 5),
     "f_loop2_mhz":    (1, 100e3),
     "vov_mv":         (10, 1000),
     "vocm_v":         (0.2, 2.0),
@@ -212,8 +216,8 @@ Rsig    sig   in 50
 * ---------------------------------------------------------------- model
 nbalun  vdd 0 in outp outn d5 d4 d3 d2 d1 d0                     balun
 .model balun rusty_splitter
-+ gm_rl={gm_rl:.6g} rl={rl:.6g} cout={cout:.6g}
-+ t0={t0:.6g} f_loop={f_loop:.6g} f_loop2={f_loop2:.6g} vov={vov:.6g}
++ gm_rl={gm_rl:.6g} rl={rl:.6g} cout={cout:.6g} c_feed={c_feed:.6g} ratio={ratio:.6g}
++ t0={t0:.6g} f_loop={f_loop:.6g} q_loop={q_loop:.6g} f_loop2={f_loop2:.6g} vov={vov:.6g}
 + vcm_in={{vcm}} vocm={vocm:.6g} offset0={offset0:.6g} offset_step={offset_step:.6g}
 + idd={idd:.6g}
 
@@ -346,7 +350,7 @@ def measure_core(folder, preamble):
     load_admittance = -load["i(vloadp)"] + load["i(vloadn)"]
 
     rl = fit.output_resistance(frequency, injected, load_admittance)
-    gm_rl, cout, held_error = fit.fit_held(frequency, held, load_admittance, rl)
+    gm_rl, cout, c_feed, held_error = fit.fit_held(frequency, held, load_admittance, rl)
     vid = transfer["v(in_held)"].real - transfer["v(fb_held)"].real
     tanh_gm_rl, vov, _, _, tanh_error = fit.fit_tanh(
         vid, differential(transfer, "v(outp_held)", "v(outn_held)").real, TANH_WINDOW_V)
@@ -367,6 +371,7 @@ def measure_core(folder, preamble):
         "gm_rl": gm_rl,
         "rl": rl,
         "cout": cout,
+        "c_feed": c_feed,
         "held_fit_error": held_error,
         "vov": vov,
         "tanh_gm_rl": tanh_gm_rl,
@@ -379,7 +384,7 @@ def measure_core(folder, preamble):
     }
 
 
-def measure_loop(folder, preamble, code, residue_mv):
+def measure_loop(folder, preamble, code, residue_mv, core_frequency):
     log = run_deck(folder, "model_loop", LOOP_DECK.format(
         preamble=preamble, code_lines=code_lines(code)))
     figures = fit.read_figures(log, ["residue"])
@@ -389,10 +394,14 @@ def measure_loop(folder, preamble, code, residue_mv):
     voltage = fit.read_table(folder / "model_loop_voltage.txt", ["frequency", "v(fbo)", "v(fbi)"])
     current = fit.read_table(folder / "model_loop_current.txt", ["frequency", "i(vbreak)"])
     frequency = voltage["frequency"].real
+    for table in (voltage, current):
+        if table["frequency"].size != core_frequency.size or \
+                not np.allclose(table["frequency"].real, core_frequency):
+            raise FitError("the loop sweeps do not share the core deck's frequencies")
     loop_gain = fit.tian_loop_gain(voltage["v(fbo)"], voltage["v(fbi)"], current["i(vbreak)"])
-    t0, f_loop, f_loop2, crossover, worst = fit.fit_loop(frequency, loop_gain)
-    return {"t0": t0, "f_loop": f_loop, "f_loop2": f_loop2, "crossover": crossover,
-            "loop_fit_error": worst}
+    t0, f_loop, q_loop, f_loop2, crossover, worst = fit.fit_loop(frequency, loop_gain)
+    return {"t0": t0, "f_loop": f_loop, "q_loop": q_loop, "f_loop2": f_loop2,
+            "crossover": crossover, "loop_fit_error": worst, "loop_gain": loop_gain}
 
 
 def simulate_model(folder, preamble, code, parameters):
@@ -426,14 +435,20 @@ def main():
                                netlist=os.environ["SIGNOFF_NETLIST"], lib=LIB)
 
     core = measure_core(folder, preamble)
-    loop = measure_loop(folder, preamble, core["code"], core["trim_residue_mv"])
+    loop = measure_loop(folder, preamble, core["code"], core["trim_residue_mv"],
+                        core["frequency"])
+    ratio = fit.fit_ratio(core["frequency"], core["closed"], core["held"], loop["loop_gain"],
+                          REFERENCE_HZ)
 
     figures = {
         "gm_rl":          core["gm_rl"],
         "rl_ohm":         core["rl"],
         "cout_ff":        1e15 * core["cout"],
+        "c_feed_ff":      1e15 * core["c_feed"],
+        "ratio":          ratio,
         "t0":             loop["t0"],
         "f_loop_mhz":     loop["f_loop"] / 1e6,
+        "q_loop":         loop["q_loop"],
         "f_loop2_mhz":    loop["f_loop2"] / 1e6,
         "vov_mv":         1e3 * core["vov"],
         "vocm_v":         core["vocm"],
@@ -446,7 +461,9 @@ def main():
 
     parameters = {
         "gm_rl": core["gm_rl"], "rl": core["rl"], "cout": core["cout"],
-        "t0": loop["t0"], "f_loop": loop["f_loop"], "f_loop2": loop["f_loop2"],
+        "c_feed": core["c_feed"], "ratio": ratio,
+        "t0": loop["t0"], "f_loop": loop["f_loop"], "q_loop": loop["q_loop"],
+        "f_loop2": loop["f_loop2"],
         "vov": core["vov"],
         "vocm": core["vocm"], "offset0": core["offset0"],
         "offset_step": core["offset_step"], "idd": core["idd"],
@@ -455,7 +472,8 @@ def main():
 
     transistor_gain = fit.interpolate(core["frequency"], core["closed"], TONE_HZ)
     model_gain = fit.interpolate(model["frequency"], model["response"], TONE_HZ)
-    t0 = loop["t0"]
+    held_gain = fit.interpolate(core["frequency"], core["held"], REFERENCE_HZ)
+    closed_gain = fit.interpolate(core["frequency"], core["closed"], REFERENCE_HZ)
 
     figures.update({
         "code":                  core["code"],
@@ -466,7 +484,8 @@ def main():
         "tanh_fit_error_mv":     1e3 * core["tanh_fit_error"],
         "loop_fit_error_pct":    100 * loop["loop_fit_error"],
         "loop_crossover_mhz":    loop["crossover"] / 1e6,
-        "boost_db":              20 * math.log10((1 + 2 * t0) / (1 + t0)),
+        "boost_db":              fit.boost_db(ratio, loop["t0"]),
+        "transistor_boost_db":   20 * math.log10(abs(closed_gain / held_gain)),
         "transistor_gain_db":    20 * math.log10(abs(transistor_gain)),
         "model_gain_db":         20 * math.log10(abs(model_gain)),
         "gain_error_db":         fit.gain_error_db(model_gain, transistor_gain),

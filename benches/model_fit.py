@@ -96,30 +96,83 @@ def falling_crossing(frequency, magnitude, level):
                     + share * (math.log(frequency[high]) - math.log(frequency[low])))
 
 
-def fit_loop(frequency, loop_gain):
-    """t0, f_loop and f_loop2 of t0 / ((1 + j f / f_loop)(1 + j f / f_loop2))
-    over the band below the crossover. The residual is the complex log, so
-    every point counts by its relative error and the points near the
-    crossover do not dominate."""
+def loop_response(frequency, t0, f_loop, q_loop, f_loop2):
+    """t0 over a pole pair of natural frequency f_loop and quality q_loop, and
+    a real pole at f_loop2."""
+    x = 1j * np.asarray(frequency) / f_loop
+    pair = 1 + x / q_loop + x * x
+    return t0 / (pair * (1 + 1j * np.asarray(frequency) / f_loop2))
+
+
+def pair_and_pole(b1, b2, b3):
+    """Natural frequency and quality of a pole pair and the frequency of the
+    real pole whose product is 1 + b1 s + b2 s^2 + b3 s^3, in the unit of s.
+    A complex pair is the pair. Three real poles give the pair from the lower
+    two. With b3 = 0 the real pole lies at infinity."""
+    roots = np.roots([b3, b2, b1, 1]) if b3 > 0 else np.roots([b2, b1, 1])
+    if roots.size < 2:
+        raise FitError("the loop fit found fewer than two poles")
+    if np.any(roots.real >= 0):
+        raise FitError("the loop has a pole at or right of the imaginary axis")
+    complex_roots = roots[np.abs(roots.imag) > 1e-9 * np.abs(roots)]
+    if complex_roots.size:
+        pair = complex_roots[:2]
+        real = roots[np.abs(roots.imag) <= 1e-9 * np.abs(roots)]
+    else:
+        ordered = roots[np.argsort(np.abs(roots))]
+        pair, real = ordered[:2], ordered[2:]
+    natural = math.sqrt(abs(pair[0] * pair[1]))
+    quality = natural / float(-(pair[0] + pair[1]).real)
+    pole = float(-real[0].real) if real.size else math.inf
+    return natural, quality, pole
+
+
+def fit_loop(frequency, loop_gain, reach=100):
+    """t0, f_loop, q_loop and f_loop2 of loop_response over the band below
+    the crossover. The residual is the complex log, so every point counts by
+    its relative error and the points near the crossover do not dominate.
+    The denominator is first fitted as a cubic, whose coefficients are unique,
+    and then refined as a pole pair and a real pole, so that coincident or
+    slightly complex poles lie inside the fit rather than on a bound. f_loop2
+    is held within reach times the crossover, beyond which it turns the phase
+    there by less than a degree and cannot be seen."""
+    if not np.all(np.isfinite(loop_gain)):
+        raise FitError("the loop gain is not finite everywhere")
     crossover = falling_crossing(frequency, np.abs(loop_gain), 1.0)
     band = frequency <= crossover
-    if band.sum() < 5:
-        raise FitError("fewer than five loop points below the crossover")
+    if band.sum() < 8:
+        raise FitError("fewer than eight loop points below the crossover")
     f = frequency[band]
     measured = np.log(loop_gain[band])
 
-    def residual(parameters):
-        t0, f_loop, f_loop2 = parameters
-        error = np.log(t0 / ((1 + 1j * f / f_loop) * (1 + 1j * f / f_loop2))) - measured
+    # cubic in s normalised to the crossover
+    x = 1j * f / crossover
+
+    def cubic_residual(parameters):
+        t0, b1, b2, b3 = parameters
+        error = np.log(t0 / (1 + b1 * x + b2 * x ** 2 + b3 * x ** 3)) - measured
         return np.concatenate([error.real, error.imag])
 
-    start = [abs(loop_gain[0]), crossover / 2, 4 * crossover]
-    result = least_squares(residual, start, x_scale=start, bounds=([1e-6, 1.0, 1.0], np.inf))
+    cubic = least_squares(cubic_residual, [abs(loop_gain[0]), 1.0, 0.5, 0.05],
+                          x_scale=[abs(loop_gain[0]), 1.0, 0.5, 0.05],
+                          bounds=([1e-6, 0, 0, 0], np.inf))
+    if not cubic.success:
+        raise FitError(f"loop fit failed: {cubic.message}")
+    natural, quality, pole = pair_and_pole(*cubic.x[1:])
+
+    # pair and real pole
+    def residual(parameters):
+        error = np.log(loop_response(f, *parameters)) - measured
+        return np.concatenate([error.real, error.imag])
+
+    start = [cubic.x[0], natural * crossover, quality, min(pole, reach) * crossover]
+    result = least_squares(residual, start, x_scale=start,
+                           bounds=([1e-6, 1.0, 0.01, 1.0],
+                                   [np.inf, np.inf, np.inf, reach * crossover]))
     if not result.success:
         raise FitError(f"loop fit failed: {result.message}")
-    t0, first, second = result.x
-    f_loop, f_loop2 = min(first, second), max(first, second)
-    return t0, f_loop, f_loop2, crossover, float(np.max(np.abs(result.fun)))
+    t0, f_loop, q_loop, f_loop2 = result.x
+    return t0, f_loop, q_loop, f_loop2, crossover, float(np.max(np.abs(result.fun)))
 
 
 def output_resistance(frequency, injected, load_admittance, top=1e6):
@@ -132,29 +185,61 @@ def output_resistance(frequency, injected, load_admittance, top=1e6):
     return 1 / float(np.mean(core.real))
 
 
-def fit_held(frequency, held, load_admittance, rl, top=300e6):
-    """gm_rl and cout of gm_rl / (1 + rl Y_load + j 2 pi f rl cout), the held
-    pair's gain with the load of one side, Y_load, hung on each output.
-    1/H is linear in 1/gm_rl and in 2 pi rl cout / gm_rl; each point is
-    weighted by |H| so that the fit is one of relative error."""
+def held_response(frequency, gm_rl, rl, cout, c_feed, load_admittance):
+    s = 2j * math.pi * np.asarray(frequency)
+    return (gm_rl - s * rl * c_feed) / (1 + rl * load_admittance + s * rl * cout)
+
+
+def fit_held(frequency, held, load_admittance, rl, top=200e6):
+    """gm_rl, cout and c_feed of (gm_rl - j 2 pi f rl c_feed) / (1 + rl Y_load
+    + j 2 pi f rl cout), the held pair's gain with the load of one side,
+    Y_load, hung on each output. c_feed is the gate charge of the IN device
+    that reaches OUTN, a zero in the right half plane. Multiplied out and
+    divided by H, the form is linear in gm_rl, rl c_feed and cout, and each
+    point counts by its relative error."""
     band = frequency <= top
     if band.sum() < 5:
         raise FitError(f"fewer than five held points below {top:g} Hz")
-    f = frequency[band]
-    inverse = 1 / held[band]
-    weight = np.abs(held[band])
-    columns = [1 + rl * load_admittance[band], 2j * math.pi * f]
+    if not np.all(np.isfinite(held[band])) or np.any(held[band] == 0):
+        raise FitError("the held gain is zero or not finite")
+    s = 2j * math.pi * frequency[band]
+    measured = held[band]
+    target = 1 + rl * load_admittance[band]
+    columns = [1 / measured, -s / measured, -s * rl]
     matrix = np.vstack([np.concatenate([column.real, column.imag]) for column in columns]).T
-    target = np.concatenate([inverse.real, inverse.imag])
-    both = np.concatenate([weight, weight])
-    (inverse_gain, slope), *_ = np.linalg.lstsq(matrix * both[:, None], target * both, rcond=None)
-    if inverse_gain <= 0:
+    solution, *_ = np.linalg.lstsq(matrix, np.concatenate([target.real, target.imag]), rcond=None)
+    gm_rl, feed, cout = solution
+    if gm_rl <= 0:
         raise FitError("held fit gives a gain of no sign or the wrong sign")
-    gm_rl = 1 / inverse_gain
-    cout = slope * gm_rl / rl
-    fitted = gm_rl / (1 + rl * load_admittance[band] + 2j * math.pi * f * rl * cout)
-    worst = float(np.max(np.abs(fitted / held[band] - 1)))
-    return gm_rl, cout, worst
+    c_feed = feed / rl
+    fitted = held_response(frequency[band], gm_rl, rl, cout, c_feed, load_admittance[band])
+    worst = float(np.max(np.abs(fitted / measured - 1)))
+    return gm_rl, cout, c_feed, worst
+
+
+def fit_ratio(frequency, closed, held, loop_gain, top=1e6):
+    """Weight of IN against FBI at SRC, from the boost the loop gives at low
+    frequency: closed / held = 1 + ratio T / (1 + T). It is gm1 / gm2 of the
+    main pair when the two devices have the same body-effect factor."""
+    band = frequency <= top
+    if band.sum() < 2:
+        raise FitError(f"fewer than two points below {top:g} Hz")
+    t = loop_gain[band]
+    if not np.all(np.isfinite(t)) or np.any(t == 0) or np.any(held[band] == 0):
+        raise FitError("the loop gain or the held gain is zero or not finite")
+    ratios = (closed[band] / held[band] - 1) * (1 + t) / t
+    ratio = float(np.mean(ratios.real))
+    if not math.isfinite(ratio) or ratio <= 0:
+        raise FitError(f"the loop gives a ratio of {ratio:.3g} between the pair's gates")
+    return ratio
+
+
+def boost_db(ratio, t0):
+    """Gain of the closed loop over the held pair at low frequency."""
+    boost = 1 + ratio * t0 / (1 + t0)
+    if not math.isfinite(boost) or boost <= 0:
+        raise FitError(f"no boost for ratio {ratio:.3g} and loop gain {t0:.3g}")
+    return 20 * math.log10(boost)
 
 
 def interpolate(frequency, response, at):

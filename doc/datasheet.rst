@@ -261,17 +261,44 @@ the feedback tail) give 84 % of the output noise power.
 ===================
 
 model/rusty_splitter.va is a Verilog-A model for OpenVAF with the same
-analog pins as the macro (VDD, VSS, IN, OUTP, OUTN, D5 to D0). The pair is a
-transconductor whose tanh compression is set by its overdrive, the tail
-loop is a gain T with two poles, each output is a resistor and a capacitance
-into the user's load, and the output offset is linear in the code. A second
-module, cal_comparator, stands for cal_filter and the comparator's decision
-and leaves the latching to the testbench.
+analog pins as the macro (VDD, VSS, IN, OUTP, OUTN, D5 to D0). The main pair
+is a transconductor whose tanh compression is set by its overdrive. Its two
+devices differ (the IN device has eight times the gate area of the FBI
+device), so SRC is modelled as the transconductance-weighted mean of the two
+gates, and the feedback amplifier drives FBI from it with the loop gain T.
+SRC and FBO give T two poles close together, which are written as one pole
+pair, and the followers give it a third. Each output is a resistor and a
+capacitance into the user's load, the gate charge of the IN device reaches
+OUTN directly, and the output offset is linear in the code. A second module,
+cal_comparator, stands for cal_filter and the comparator's decision and
+leaves the latching to the testbench.
+
+With vIN and vFBI taken from their bias levels and s = j 2 pi f, the model
+solves the equations below. For a symmetric pair (ratio = 1) the pair sees
+(1+2T)/(1+T) times the input.
+
+::
+
+   vSRC   = (ratio vIN + vFBI) / (1 + ratio)
+   vFBI   = -t0 (1 + ratio) vSRC / ((1 + s/(wl q_loop) + (s/wl)^2) (1 + s/wl2))
+   T      = t0 / ((1 + s/(wl q_loop) + (s/wl)^2) (1 + s/wl2))
+   vIN - vFBI = vIN (1 + ratio T/(1+T))
+   id     = (gm_rl/rl) vov tanh((vIN - vFBI)/vov) - c_feed dvIN/dt + offset/rl
+   offset = offset0 + offset_step code
+
+Here wl = 2 pi f_loop and wl2 = 2 pi f_loop2. Half of id leaves OUTN and half
+enters OUTP, and each output also carries rl to vocm and cout to VSS.
 
 The model bench fits the parameters at each corner from simulations of the
 extracted core, rdac6, bias_mirror, cal_filter and strongarm made in the
 same run, simulates the model with them, and compares its conversion gain at
-10 MHz with the transistors. The fitted parameters are given below.
+10 MHz with the transistors. rl comes from currents injected into the held
+pair's outputs. gm_rl, cout and c_feed come from the held pair's response
+with the filter and comparator load, t0, f_loop, q_loop and f_loop2 from the
+return ratio at the FBO to FBI join, and ratio from the boost that the loop
+gives over the held pair at 1 MHz. vov comes from a DC sweep of the held
+pair, and offset0 and offset_step from operating points at eight codes. The
+fitted parameters are given below.
 
 =============================================== ========== ========== ========== =========
 Parameter                                       tt         ss_cold    ff_hot     Unit
@@ -279,9 +306,12 @@ Parameter                                       tt         ss_cold    ff_hot    
 gm_rl, gain with the second gate held           4.795      6.002      3.807      V/V
 rl, output resistance a side                    2696       2942       2434       ohm
 cout, core capacitance a side                   36.9       36.5       37.5       fF
+c_feed, gate charge of the IN device into OUTN                                   fF
+ratio, gm of the IN device over the FBI device
 t0, loop gain at low frequency                  2.164      2.226      2.006
-f_loop, first pole of the loop gain             90.2       88.5       93.3       MHz
-f_loop2, second pole of the loop gain           524        523        532        MHz
+f_loop, natural frequency of the pole pair                                       MHz
+q_loop, quality factor of the pole pair
+f_loop2, real pole of the loop gain                                              MHz
 vov, pair overdrive                             177.5      151.7      200.3      mV
 vocm, output common mode                        1.450      1.327      1.575      V
 offset0, output offset at code 0                418.0      560.8      292.2      mV

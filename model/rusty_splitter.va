@@ -7,38 +7,40 @@
 `include "constants.vams"
 
 // ------------------------------------------------------------------ balun
-// The tail loop holds the second gate at fb = -T/(1+T) of the input, with
-// T = t0/((1 + s/(2 pi f_loop))(1 + s/(2 pi f_loop2))), so the pair sees
-// (1+2T)/(1+T) of the input. The first pole is FBO's, the second the
-// followers' and the SRC node's.
-// The pair's differential current is gm vov tanh(vid/vov) into rl at each
-// output, and cout is the core's own output capacitance, so the output pole
-// forms with whatever load the user hangs on OUTP and OUTN.
+// SRC is the gm-weighted mean of the two gates, and the feedback amplifier
+// drives the second gate from it, so the loop gain is
+// T = t0 / ((1 + s/(w q_loop) + (s/w)^2) (1 + s/(2 pi f_loop2))) and the pair
+// sees vin (1 + ratio T/(1+T)).
+// cout is the core's own output capacitance, so the output pole forms with
+// whatever load the user hangs on OUTP and OUTN.
 
 module rusty_splitter (VDD, VSS, IN, OUTP, OUTN, D5, D4, D3, D2, D1, D0);
   inout VDD, VSS, IN, OUTP, OUTN, D5, D4, D3, D2, D1, D0;
   electrical VDD, VSS, IN, OUTP, OUTN, D5, D4, D3, D2, D1, D0;
-  electrical lag, fb;
+  electrical lag, rate, fb;
 
   // fitted at each corner by the model bench; defaults are the tt fit
-  parameter real gm_rl       = 4.795   from (0:inf);   // gain with the second gate held, V/V
-  parameter real rl          = 2696    from (0:inf);   // output resistance a side, ohm
-  parameter real cout        = 36.9e-15 from [0:inf);  // core capacitance a side, F
-  parameter real t0          = 2.16    from [0:inf);   // loop gain at low frequency
-  parameter real f_loop      = 90.2e6  from (0:inf);   // first pole of the loop gain, Hz
-  parameter real f_loop2     = 524e6   from (0:inf);   // second pole of the loop gain, Hz
-  parameter real vov         = 0.178   from (0:inf);   // pair overdrive, sets tanh compression, V
-  parameter real vcm_in      = 1.2;                    // input common mode, V
-  parameter real vocm        = 1.45;                   // output common mode, V
-  parameter real offset0     =  0.418;                 // output offset at code 0, V
-  parameter real offset_step = -0.01335;               // output offset per code, V
-  parameter real idd         = 0.547e-3 from [0:inf);  // supply current of the core, A
+  parameter real gm_rl       = 4.454    from (0:inf);   // gain with the second gate held, V/V
+  parameter real rl          = 2719     from (0:inf);   // output resistance a side, ohm
+  parameter real cout        = 21.6e-15 from [0:inf);   // core capacitance a side, F
+  parameter real c_feed      = 276e-15  from [0:inf);   // IN gate charge into OUTN, F
+  parameter real ratio       = 0.907    from (0:inf);   // gm of the IN device over the FBI device
+  parameter real t0          = 2.217    from [0:inf);   // loop gain at low frequency
+  parameter real f_loop      = 140.6e6  from (0:inf);   // natural frequency of the loop's pole pair, Hz
+  parameter real q_loop      = 0.521    from (0:inf);   // quality factor of the pole pair
+  parameter real f_loop2     = 1396e6   from (0:inf);   // real pole of the loop gain, Hz
+  parameter real vov         = 0.196    from (0:inf);   // pair overdrive, sets tanh compression, V
+  parameter real vcm_in      = 1.2;                     // input common mode, V
+  parameter real vocm        = 1.451;                   // output common mode, V
+  parameter real offset0     =  0.394;                  // output offset at code 0, V
+  parameter real offset_step = -0.01233;                // output offset per code, V
+  parameter real idd         = 0.731e-3 from [0:inf);   // supply current of the core, A
 
   // code inputs
-  parameter real vth_logic   = 0.9;                    // bit threshold, V
-  parameter real v_edge      = 0.01;                   // width of the bit threshold, V
+  parameter real vth_logic   = 0.9;                     // bit threshold, V
+  parameter real v_edge      = 0.01;                    // width of the bit threshold, V
 
-  real vin, vid, gm, id, code, offset;
+  real vin, src, vid, gm, id, code, offset;
 
   // A logistic step, because OpenVAF dropped the constant of 0.5 + 0.5 tanh
   // once such terms were summed (code 0 read as -1).
@@ -53,12 +55,17 @@ module rusty_splitter (VDD, VSS, IN, OUTP, OUTN, D5, D4, D3, D2, D1, D0);
   analog begin
     vin = V(IN, VSS) - vcm_in;
 
-    // tail loop: lag = -t0 (vin + fb) through the first pole, fb = lag
-    // through the second
-    I(lag) <+ V(lag) + t0 * (vin + V(fb));
-    I(lag) <+ ddt(V(lag) / (`M_TWO_PI * f_loop));
-    I(fb)  <+ V(fb) - V(lag);
-    I(fb)  <+ ddt(V(fb) / (`M_TWO_PI * f_loop2));
+    // tail loop
+    src = (ratio * vin + V(fb)) / (1 + ratio);
+
+    // pole pair, with rate = lag'/w
+    I(rate) <+ V(rate) - ddt(V(lag)) / (`M_TWO_PI * f_loop);
+    I(lag)  <+ V(lag) + t0 * (1 + ratio) * src + V(rate) / q_loop;
+    I(lag)  <+ ddt(V(rate)) / (`M_TWO_PI * f_loop);
+
+    // followers' pole
+    I(fb)   <+ V(fb) - V(lag);
+    I(fb)   <+ ddt(V(fb) / (`M_TWO_PI * f_loop2));
     vid = vin - V(fb);
 
     // trim code
@@ -72,7 +79,7 @@ module rusty_splitter (VDD, VSS, IN, OUTP, OUTN, D5, D4, D3, D2, D1, D0);
 
     // pair: differential current, half into each load
     gm = gm_rl / rl;
-    id = gm * vov * tanh(vid / vov) + offset / rl;
+    id = gm * vov * tanh(vid / vov) + offset / rl - c_feed * ddt(vin);
     I(OUTP, VSS) <+ (V(OUTP, VSS) - vocm) / rl - 0.5 * id;
     I(OUTN, VSS) <+ (V(OUTN, VSS) - vocm) / rl + 0.5 * id;
     I(OUTP, VSS) <+ ddt(cout * V(OUTP, VSS));

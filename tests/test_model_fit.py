@@ -32,43 +32,130 @@ def load_admittance(frequency, resistance=13.7e3, capacitance=0.7e-12, shunt=255
     return 1 / (resistance + 1 / (omega * capacitance)) + omega * shunt
 
 
-def held_response(frequency, gm_rl, rl, cout):
-    return gm_rl / (1 + rl * load_admittance(frequency) + 2j * math.pi * frequency * rl * cout)
+def held_response(frequency, gm_rl, rl, cout, c_feed=0.0):
+    omega = 2j * math.pi * frequency
+    return (gm_rl - omega * rl * c_feed) / (1 + rl * load_admittance(frequency) + omega * rl * cout)
 
 
-def two_pole_loop(frequency, t0, f_loop, f_loop2):
-    return t0 / ((1 + 1j * frequency / f_loop) * (1 + 1j * frequency / f_loop2))
+def pole_pair_loop(frequency, t0, f_loop, q_loop, f_loop2):
+    x = 1j * frequency / f_loop
+    return t0 / ((1 + x / q_loop + x * x) * (1 + 1j * frequency / f_loop2))
 
 
 # ---------------------------------------------------------------- small signal
 
-def test_loop_fit_recovers_gain_and_poles():
-    loop_gain = two_pole_loop(FREQUENCY, 2.2, 90e6, 520e6)
-    t0, f_loop, f_loop2, crossover, worst = fit.fit_loop(FREQUENCY, loop_gain)
-    assert close(t0, 2.2, 0.02)
-    assert close(f_loop, 90e6, 0.03)
-    assert close(f_loop2, 520e6, 0.05)
-    assert abs(abs(two_pole_loop(crossover, 2.2, 90e6, 520e6)) - 1) < 0.02
+def test_loop_response_at_the_natural_frequency():
+    # the pair is j / q at f_loop, so |T| = t0 q / |1 + j f_loop / f_loop2|
+    value = fit.loop_response(140e6, 2.2, 140e6, 0.52, 1.4e9)
+    assert abs(value) == pytest.approx(2.2 * 0.52 / abs(1 + 0.1j), rel=1e-9)
+    assert np.angle(value, deg=True) == pytest.approx(-90 - math.degrees(math.atan(0.1)), abs=1e-6)
+
+
+@pytest.mark.parametrize("q_loop", [0.3, 0.52, 0.9])
+def test_loop_fit_recovers_gain_and_pole_pair(q_loop):
+    loop_gain = pole_pair_loop(FREQUENCY, 2.2, 140e6, q_loop, 1.4e9)
+    t0, f_loop, q, f_loop2, crossover, worst = fit.fit_loop(FREQUENCY, loop_gain)
+    assert close(t0, 2.2, 0.01)
+    assert close(f_loop, 140e6, 0.01)
+    assert close(q, q_loop, 0.01)
+    assert close(f_loop2, 1.4e9, 0.05)
+    assert abs(abs(pole_pair_loop(crossover, 2.2, 140e6, q_loop, 1.4e9)) - 1) < 0.02
     assert worst < 0.01
 
 
 def test_loop_fit_tells_a_high_loop_from_a_low_one():
-    high = fit.fit_loop(FREQUENCY, two_pole_loop(FREQUENCY, 4.4, 40e6, 800e6))
-    low = fit.fit_loop(FREQUENCY, two_pole_loop(FREQUENCY, 2.2, 80e6, 400e6))
-    assert close(high[0], 4.4, 0.02) and close(high[1], 40e6, 0.03)
-    assert close(low[0], 2.2, 0.02) and close(low[1], 80e6, 0.03)
-    assert close(low[2], 400e6, 0.05)
+    high = fit.fit_loop(FREQUENCY, pole_pair_loop(FREQUENCY, 4.4, 60e6, 0.5, 800e6))
+    low = fit.fit_loop(FREQUENCY, pole_pair_loop(FREQUENCY, 2.2, 140e6, 0.52, 1.4e9))
+    assert close(high[0], 4.4, 0.01) and close(high[1], 60e6, 0.01) and close(high[3], 800e6, 0.05)
+    assert close(low[0], 2.2, 0.01) and close(low[1], 140e6, 0.01) and close(low[3], 1.4e9, 0.05)
 
 
-def test_loop_fit_orders_its_poles():
-    loop_gain = two_pole_loop(FREQUENCY, 2.2, 520e6, 90e6)
-    _, f_loop, f_loop2, _, _ = fit.fit_loop(FREQUENCY, loop_gain)
-    assert close(f_loop, 90e6, 0.03) and close(f_loop2, 520e6, 0.05)
+def test_loop_fit_with_the_real_pole_below_the_pair():
+    loop_gain = pole_pair_loop(FREQUENCY, 8.0, 300e6, 0.7, 60e6)
+    t0, f_loop, q_loop, f_loop2, _, _ = fit.fit_loop(FREQUENCY, loop_gain)
+    assert close(t0, 8.0, 0.01) and close(f_loop, 300e6, 0.02)
+    assert close(q_loop, 0.7, 0.02) and close(f_loop2, 60e6, 0.01)
+
+
+def test_two_real_poles_fit_as_a_pair():
+    # (1 + s/w1)(1 + s/w2) is a pair at sqrt(w1 w2) with q = sqrt(w1 w2) / (w1 + w2);
+    # the third pole is not seen and stays at its reach
+    loop_gain = 2.2 / ((1 + 1j * FREQUENCY / 90e6) * (1 + 1j * FREQUENCY / 520e6))
+    t0, f_loop, q_loop, f_loop2, crossover, worst = fit.fit_loop(FREQUENCY, loop_gain)
+    assert close(t0, 2.2, 0.01)
+    assert close(f_loop, math.sqrt(90e6 * 520e6), 0.03)
+    assert close(q_loop, math.sqrt(90e6 * 520e6) / 610e6, 0.03)
+    assert f_loop2 == pytest.approx(100 * crossover, rel=1e-6)
+    assert worst < 0.005
+
+
+def test_three_real_poles_give_the_pair_from_the_lower_two():
+    loop_gain = 2.2 / ((1 + 1j * FREQUENCY / 520e6) * (1 + 1j * FREQUENCY / 3e9)
+                       * (1 + 1j * FREQUENCY / 90e6))
+    _, f_loop, q_loop, f_loop2, _, worst = fit.fit_loop(FREQUENCY, loop_gain)
+    assert close(f_loop, math.sqrt(90e6 * 520e6), 0.01)
+    assert close(q_loop, math.sqrt(90e6 * 520e6) / 610e6, 0.01)
+    assert close(f_loop2, 3e9, 0.02) and worst < 0.001
+
+
+def expanded(natural, quality, pole):
+    """Coefficients b1, b2, b3 of (1 + s/(w q) + s^2/w^2)(1 + s/p)."""
+    first, second = 1 / (natural * quality), 1 / natural ** 2
+    return first + 1 / pole, second + first / pole, second / pole
+
+
+def test_pair_and_pole_of_a_complex_pair():
+    natural, quality, pole = fit.pair_and_pole(*expanded(1.0, 0.8, 10.0))
+    assert natural == pytest.approx(1.0) and quality == pytest.approx(0.8)
+    assert pole == pytest.approx(10.0)
+
+
+def test_pair_and_pole_keeps_a_low_real_pole_apart_from_a_complex_pair():
+    natural, quality, pole = fit.pair_and_pole(*expanded(10.0, 0.8, 1.0))
+    assert natural == pytest.approx(10.0) and quality == pytest.approx(0.8)
+    assert pole == pytest.approx(1.0)
+
+
+def test_pair_and_pole_of_three_real_poles():
+    # poles at 1, 3 and 20: the highest is the real pole whatever the order
+    b1 = 1 + 1 / 3 + 1 / 20
+    b2 = 1 / 3 + 1 / 20 + 1 / 60
+    b3 = 1 / 60
+    natural, quality, pole = fit.pair_and_pole(b1, b2, b3)
+    assert natural == pytest.approx(math.sqrt(3)) and quality == pytest.approx(math.sqrt(3) / 4)
+    assert pole == pytest.approx(20.0)
+
+
+def test_pair_and_pole_without_a_cubic_term():
+    natural, quality, pole = fit.pair_and_pole(1.25, 1.0, 0.0)
+    assert natural == pytest.approx(1.0) and quality == pytest.approx(0.8)
+    assert pole == math.inf
+
+
+@pytest.mark.parametrize("coefficients", [(-1.0, 1.0, 0.1), (1.0, 1.0, 2.0), (1.0, 0.0, 0.0)])
+def test_pair_and_pole_refuses_an_unstable_loop(coefficients):
+    # the second has b1 b2 < b3, so Routh puts a pair right of the axis;
+    # the third has a single pole
+    with pytest.raises(FitError):
+        fit.pair_and_pole(*coefficients)
 
 
 def test_loop_without_crossover_fails():
     with pytest.raises(FitError):
         fit.fit_loop(FREQUENCY, np.full(FREQUENCY.size, 2.0 + 0j))
+
+
+def test_loop_with_a_garbled_point_fails():
+    loop_gain = pole_pair_loop(FREQUENCY, 2.2, 140e6, 0.52, 1.4e9)
+    loop_gain[40] = np.nan
+    with pytest.raises(FitError):
+        fit.fit_loop(FREQUENCY, loop_gain)
+
+
+def test_loop_with_too_few_points_fails():
+    frequency = FREQUENCY[::25]
+    with pytest.raises(FitError):
+        fit.fit_loop(frequency, pole_pair_loop(frequency, 2.2, 140e6, 0.52, 1.4e9))
 
 
 def test_tian_gives_the_return_ratio_of_a_loaded_amplifier():
@@ -88,18 +175,100 @@ def test_output_resistance_takes_the_load_out():
     assert close(fit.output_resistance(FREQUENCY, injected, load_admittance(FREQUENCY)), 2700, 1e-3)
 
 
-def test_held_fit_recovers_gain_and_capacitance():
-    held = held_response(FREQUENCY, 4.8, 2700, 37e-15)
-    gm_rl, cout, worst = fit.fit_held(FREQUENCY, held, load_admittance(FREQUENCY), 2700)
-    assert close(gm_rl, 4.8, 0.01)
-    assert close(cout, 37e-15, 0.02)
+@pytest.mark.parametrize("c_feed", [0.0, 280e-15])
+def test_held_fit_recovers_gain_capacitance_and_feed(c_feed):
+    held = held_response(FREQUENCY, 4.45, 2700, 22e-15, c_feed)
+    gm_rl, cout, feed, worst = fit.fit_held(FREQUENCY, held, load_admittance(FREQUENCY), 2700)
+    assert close(gm_rl, 4.45, 1e-3)
+    assert close(cout, 22e-15, 0.01)
+    assert feed == pytest.approx(c_feed, abs=1e-17)
     assert worst < 1e-6
+
+
+def test_held_fit_tells_the_feed_from_the_output_capacitance():
+    # the feed lags like cout but raises the magnitude, so neither stands in for the other
+    with_feed = fit.fit_held(FREQUENCY, held_response(FREQUENCY, 4.45, 2700, 22e-15, 280e-15),
+                             load_admittance(FREQUENCY), 2700)
+    more_cout = fit.fit_held(FREQUENCY, held_response(FREQUENCY, 4.45, 2700, 60e-15),
+                             load_admittance(FREQUENCY), 2700)
+    assert close(with_feed[1], 22e-15, 0.01) and close(with_feed[2], 280e-15, 0.01)
+    assert close(more_cout[1], 60e-15, 0.01) and abs(more_cout[2]) < 1e-17
+
+
+def test_held_response_matches_the_fit_form():
+    value = fit.held_response(np.array([100e6]), 4.45, 2700, 22e-15, 280e-15,
+                              load_admittance(np.array([100e6])))
+    assert value[0] == pytest.approx(held_response(np.array([100e6]), 4.45, 2700, 22e-15,
+                                                   280e-15)[0], rel=1e-12)
 
 
 def test_held_fit_refuses_an_inverted_gain():
     held = -held_response(FREQUENCY, 4.8, 2700, 37e-15)
     with pytest.raises(FitError):
         fit.fit_held(FREQUENCY, held, load_admittance(FREQUENCY), 2700)
+
+
+def test_held_fit_refuses_a_garbled_point():
+    held = held_response(FREQUENCY, 4.8, 2700, 37e-15)
+    held[30] = np.nan
+    with pytest.raises(FitError):
+        fit.fit_held(FREQUENCY, held, load_admittance(FREQUENCY), 2700)
+
+
+def test_held_fit_needs_points_below_its_top():
+    held = held_response(FREQUENCY, 4.8, 2700, 37e-15)
+    with pytest.raises(FitError):
+        fit.fit_held(FREQUENCY, held, load_admittance(FREQUENCY), 2700, top=5e4)
+
+
+# ---------------------------------------------------------------- loop against held pair
+
+@pytest.mark.parametrize("ratio", [0.9, 1.0, 1.12])
+def test_ratio_of_the_pair_from_the_boost(ratio):
+    loop_gain = pole_pair_loop(FREQUENCY, 2.2, 140e6, 0.52, 1.4e9)
+    held = held_response(FREQUENCY, 4.45, 2700, 22e-15)
+    closed = held * (1 + ratio * loop_gain / (1 + loop_gain))
+    assert fit.fit_ratio(FREQUENCY, closed, held, loop_gain) == pytest.approx(ratio, rel=1e-6)
+
+
+def test_ratio_tells_a_wide_in_device_from_a_narrow_one():
+    loop_gain = pole_pair_loop(FREQUENCY, 2.2, 140e6, 0.52, 1.4e9)
+    held = held_response(FREQUENCY, 4.45, 2700, 22e-15)
+    low = fit.fit_ratio(FREQUENCY, held * (1 + 0.8 * loop_gain / (1 + loop_gain)), held, loop_gain)
+    high = fit.fit_ratio(FREQUENCY, held * (1 + 1.25 * loop_gain / (1 + loop_gain)), held, loop_gain)
+    assert low == pytest.approx(0.8, rel=1e-6) and high == pytest.approx(1.25, rel=1e-6)
+
+
+def test_ratio_refuses_a_loop_that_cuts_the_gain():
+    loop_gain = pole_pair_loop(FREQUENCY, 2.2, 140e6, 0.52, 1.4e9)
+    held = held_response(FREQUENCY, 4.45, 2700, 22e-15)
+    with pytest.raises(FitError):
+        fit.fit_ratio(FREQUENCY, 0.5 * held, held, loop_gain)
+
+
+def test_ratio_needs_low_frequencies():
+    loop_gain = pole_pair_loop(FREQUENCY, 2.2, 140e6, 0.52, 1.4e9)
+    held = held_response(FREQUENCY, 4.45, 2700, 22e-15)
+    with pytest.raises(FitError):
+        fit.fit_ratio(FREQUENCY, 1.6 * held, held, loop_gain, top=5e4)
+
+
+def test_ratio_refuses_a_garbled_loop():
+    held = held_response(FREQUENCY, 4.45, 2700, 22e-15)
+    with pytest.raises(FitError):
+        fit.fit_ratio(FREQUENCY, 1.6 * held, held, np.full(FREQUENCY.size, np.nan + 0j))
+
+
+def test_boost_of_a_symmetric_pair():
+    assert fit.boost_db(1.0, 2.0) == pytest.approx(20 * math.log10(5 / 3))
+    assert fit.boost_db(0.9, 2.0) == pytest.approx(20 * math.log10(1.6))
+    assert fit.boost_db(1.0, 0.0) == 0.0
+
+
+@pytest.mark.parametrize("ratio, t0", [(-3.0, 2.0), (float("nan"), 2.0)])
+def test_boost_refuses_a_garbled_input(ratio, t0):
+    with pytest.raises(FitError):
+        fit.boost_db(ratio, t0)
 
 
 def test_bandwidth_of_one_pole():
