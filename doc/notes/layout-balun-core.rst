@@ -5,107 +5,133 @@ balun_core layout
 --------
 
 The core is drawn by layout/balun_core.tcl, a Magic script that places the
-kit's device generators and wires them in metal1 to metal3. ``make layout``
-writes build/layout/balun_core.gds, and ``make layout-plot`` draws
-doc/plots/balun_core_layout.png. The cell is 64.5 um wide and 77.3 um tall.
+kit's device generators and standard cells and wires them in metal1 to
+metal4. ``make layout`` writes build/layout/balun_core.gds, and
+``make layout-plot`` draws doc/plots/balun_core_layout.png. The cell is
+128.3 um wide and 112.5 um tall.
 
-The cell has two columns. The main column holds, from the bottom, the lower
-row of the main tail, its cascode row, the main pair with the NMOS replica M7
-beside it, and the RL array. The feedback column holds the feedback tail, the
-feedback pair, the three followers and the RF array. Metal2 runs
-horizontally, and metal3 runs vertically between the rows.
+The lower part of the cell has four columns. The main column holds, from the
+bottom, the lower row of the main tail, its cascode row, the main pair with
+the NMOS replica M7 at its centre, and the RL array. The feedback column holds
+the feedback pair, the three follower wells and the RF array under CG. The
+reference column holds the feedback tail, its degeneration, the X
+regulation and the hold-off. The switch column at the right edge holds M17,
+M14, M15, M12 with M13, M7 of fb_amp and the three kit inverters between two
+tap cells. Metal2 runs horizontally and metal3 vertically between the rows.
 
-The matching groups are drawn as listed below. Every transistor has a finger
-length of 0.5 um, and every dummy has its gate and both stripes on one net,
-so LVS drops it and the schematic carries no dummy.
+The filter band lies across the whole width above the columns. It holds R8
+and R4 as eighteen res_high_po_0p35 units of 118 um lying side by side, with
+a dummy at each end. Each chain turns at every unit, so VBP, VBPF, FOLLOWER
+and RP all leave from the right end, where they run down to the switch
+column. M16 (RP to VSS) and M6 (VBPF to VDD) lie side by side above the band,
+each as six fingers of 10 um length. C1 and C2 of main_pair sit over M16, and
+C1 of fb_replica sits over the band. No filter device or capacitor lies near
+FBI, which leaves the pair at the left edge.
+
+The matching groups are drawn as listed below. Every dummy has its gate and
+both stripes on one net, so LVS drops it and the schematic carries no dummy.
+All fingers keep the schematic's widths.
 
 =============== ====================================== ==========================================
 Group           Devices                                Pattern
 =============== ====================================== ==========================================
-main pair       main_pair M1, M2; fb_amp M7            ABBA of two-finger units of 8 um, one
-                                                       dummy finger at each end tied to SRC;
-                                                       M7 (one finger of 10.67 um) in a ring of
-                                                       its own beside the pair, dummies on both
-                                                       sides
-main tail       main_pair M3, M4; fb_amp M8, M9        fingers of 10.42 um; lower row M4, M9, M9,
-                                                       M4 with the M9 units in the middle; cascode
-                                                       row of three islands with M8 in the
-                                                       middle, because its source and drain nets
-                                                       differ from M3's; dummies at both ends
+main pair       main_pair M1, M2, fb_replica M7        M7 (two fingers of 12/1.78) on its own
+                                                       diffusion at the centre, and on each side
+                                                       M2 (two of 8/0.5), M1 (four of 9/1.78)
+                                                       and two VSS dummy fingers, the right half
+                                                       mirroring the left
+main tail       main_pair M3, M4, fb_replica M8, M9    fingers of 10.42 um, the lower row M4, M9,
+                                                       M9, M4 with the M9 units in the middle,
+                                                       the cascode row in three islands with M8
+                                                       in the middle, dummies at both ends
 feedback pair   fb_amp M3, M4                          ABBA ABBA of two-finger units of 10 um,
                                                        one dummy finger at each end tied to FT
-feedback tail   fb_amp M5, M6                          fingers of 7.5 um, the two M6 units in the
-                                                       middle, dummies at both ends
-followers       fb_amp M1, M2, M10, M11                M2 and M11 mirrored, each in an n-well tied
-                                                       to its source (FS, RP) in metal; M1 and
-                                                       M10 ABBA in the VDD well between them
+feedback tail   fb_amp M5A, M5B, MR                    two rows of 6/2 fingers, A B R R B A over
+                                                       B A R R A B
+followers       fb_amp M1, M2, MPT, fb_replica M10,    fingers of 20/0.5, M2 in an n-well on FS
+                M11                                    on the left, M11 in an n-well on FOLLOWER
+                                                       on the right, and between them the VDD
+                                                       well with M1 and M10 mirrored about the
+                                                       two MPT units, dummies at both ends of
+                                                       each well
 RL              main_pair R1, R2                       six units in a row, R1 and R2 interleaved
                                                        A B B A, a dummy at both ends
-RF group        fb_amp R1 to R8                        18 units in a row; the two units of each
-                                                       resistor mirrored about the centre, R1 and
-                                                       R2 next to it, a dummy at both ends
+RF group        fb_amp R1, R2, R6, fb_replica R3       ten units in a row, the two units of each
+                                                       resistor mirrored about the centre, a
+                                                       dummy at both ends
+X regulation    fb_amp MFX, MFH, MFL, MSX, MSR, MPA,   MFX between MFH and MFL, MSX about MSR,
+                MPB                                    MPA about MPB
 =============== ====================================== ==========================================
 
 Each group sits in a tap ring. NMOS rings and the resistor rings are p-taps
-on VSS, and each PMOS ring is an n-tap on its well's net. Three metal3 spines
-carry VSS from the rings and the source stripes to a metal2 rail along the
-bottom edge.
+on VSS, and each PMOS ring is an n-tap on its well's net. Four metal3 spines
+carry VSS from the rings and source stripes to a metal2 rail along the
+bottom edge, and a metal3 track at the right of the reference column carries
+VDD from the RF rail to the switch column, M6 and C1 of fb_replica.
 
-Every resistor is drawn as two straight units of res_high_po_1p41, as in the
-schematic. The script holds a table of each resistor's unit length and nets,
-and the arrays are wired from it: middle nodes join over the top of the array
-and the outer nodes leave from the lower heads, so a length is changed in one
-place.
+Every resistor is drawn as the series units of the schematic. The script
+holds a table of each unit's length and nets, and the arrays are wired from
+it, so a length is changed in one place. Fingers shorter than 0.19 um are
+placed at the kit's pitch of 0.48 um and strapped on both pad rows, because
+the kit puts their gate contacts on alternate sides (see
+layout-short-fingers).
 
 OUTP and OUTN leave RL from the two units over the pair's centre and run down
-in metal3 0.945 um either side of it, and IN and FBI run to the left edge
-from the top and bottom pad rows of the pair. FS and RP run down to the
-feedback pair's gates mirrored about its centre, and so do FBB and FBO from
-RF.
+in metal3 0.945 um either side of it. IN and FBI run to the left edge from
+the top and bottom pad rows of the pair. FS runs down to the feedback pair's
+top gate row, and RP reaches its bottom gate row from the RP track in the
+channel between the feedback and reference columns.
 
 2 Ports and labels
 ------------------
 
 The ports are labelled in the top cell as listed below.
 
-====== ====== ==================================================
-Port   Layer  Place
-====== ====== ==================================================
-VDD    met2   strap along the lower heads of RL and RF
-VSS    met2   rail along the bottom edge
-IN     met2   left edge, top pad row of the pair
-FBI    met2   left edge, bottom pad row of the pair
-FBO    met3   line from RF down to the feedback pair
-OUTP   met3   line from RL down to the pair
-OUTN   met3   line from RL down to the pair
-VDAC   met2   stub east of M7
-VBN    met2   left edge, gates of the lower tail row
-VBC    met2   left edge, gates of the cascode row
-VBP    met2   gate strap of M1 and M10
-====== ====== ==================================================
+========= ====== ==================================================
+Port      Layer  Place
+========= ====== ==================================================
+VDD       met2   rail along the lower heads of RF
+VSS       met2   rail along the bottom edge
+IN        met2   left edge, top pad row of the pair
+FBI       met2   left edge, bottom pad row of the pair
+FBO       met3   line from RF down to the feedback pair
+OUTP      met3   line from RL down to the pair
+OUTN      met3   line from RL down to the pair
+VDAC      met2   left edge, above the pair
+VREFH     met2   gate strap of MFH
+VREFL     met2   gate strap of MFL
+VBN       met2   left edge, gates of the lower tail row
+VBC       met2   left edge, gates of the cascode row
+VBP       met2   gate strap of M10 and MPT
+CAL_DONE  met2   right edge, inputs of the two inverters on CAL_DONE
+========= ====== ==================================================
 
 The inner nets below are labelled too. Each label is the name that the net
 has in the extracted netlist once LVS matches, so a bench probes the same
 node whether the layout matches or carries a fault (see
-layout-probe-labels).
+layout-probe-labels). Every label appears in build/extracted/balun_core.spice.
 
-========== ========================
-Label      Probe
-========== ========================
-SRC        v(xcore.src)
-xpair_TAIL v(xcore.xpair.tail)
-xfb_FS     v(xcore.xfb.fs)
-xfb_FT     v(xcore.xfb.ft)
-xfb_FBB    v(xcore.xfb.fbb)
-xfb_RP     v(xcore.xfb.rp)
-xfb_RN     v(xcore.xfb.rn)
-xfb_RT     v(xcore.xfb.rt)
-xfb_RD     v(xcore.xfb.rd)
-xfb_VBF    v(xcore.xfb.vbf)
-========== ========================
+============= ===========================
+Label         Probe
+============= ===========================
+SRC           v(xcore.src)
+RP            v(xcore.rp)
+xpair_TAIL    v(xcore.xpair.tail)
+xrep_RN       v(xcore.xrep.rn)
+xrep_RD       v(xcore.xrep.rd)
+xrep_RT       v(xcore.xrep.rt)
+xrep_FOLLOWER v(xcore.xrep.follower)
+xfb_FS        v(xcore.xfb.fs)
+xfb_FT        v(xcore.xfb.ft)
+xfb_FBB       v(xcore.xfb.fbb)
+xfb_G         v(xcore.xfb.g)
+xfb_X         v(xcore.xfb.x)
+xfb_S5A       v(xcore.xfb.s5a)
+xfb_VBPF      v(xcore.xfb.vbpf)
+============= ===========================
 
-SRC is a net of balun_core itself, so v(xcore.xpair.src) names no node, on
-the schematic or on the extraction.
+SRC and RP are nets of balun_core itself, so v(xcore.xpair.src) and
+v(xcore.xfb.rp) name no node, on the schematic or on the extraction.
 
 3 Results
 ---------
@@ -117,26 +143,69 @@ extraction (capacitance only) and passes with zero DRC errors.
 =========================== ==========
 Figure                      Value
 =========================== ==========
-area                        4986 um2
-wiring capacitance          459 fF
-OUTP, OUTN wiring           8.0, 7.9 fF
-FBO wiring                  18.8 fF
+area                        14439 um2
+wiring capacitance          1264 fF
+OUTP, OUTN wiring           8.5, 13.8 fF
+FBO wiring                  19.1 fF
+FBI wiring                  7.6 fF
 =========================== ==========
+
+OUTN carries 6.4 fF to IN (2.3 fF before), because M1's gates and their pad
+rows are eight times the area of M2's. Most of the rest of the wiring capacitance sits on
+the filter and source nodes (SRC 195 fF, VBPF 166 fF, RP 146 fF), whose own
+capacitors are in the picofarads.
+
+Everything added on FBI in this release, layout included, must stay within
+15 fF, of which the top-level wire estimate takes 3.25 fF. FBI's extracted
+capacitance to every other net is given below against the drawing of the
+drawing made for the earlier schematics.
+
+============ ============ ============
+Net          Now          Before
+============ ============ ============
+VSS          2.35 fF      2.45 fF
+SRC          2.09 fF      1.84 fF
+OUTP         1.36 fF      1.42 fF
+IN           0.61 fF      1.09 fF
+xrep_RN      0.50 fF      0.73 fF
+OUTN         0.24 fF      0.17 fF
+VBC          0.18 fF      0.21 fF
+VDAC         0.18 fF      0.08 fF
+xrep_RD      0.11 fF      0.04 fF
+VDD          0.01 fF      0.01 fF
+Total        7.63 fF      8.04 fF
+============ ============ ============
 
 The conversion gain at 10 MHz of the core alone (bench core, FBO joined to
 FBI, VDAC bisected for a balanced output) is compared below with the same
-bench on the schematic and with the ac bench on the schematic. The ac bench
-loads the outputs with the calibration filter and trims VDAC in DAC steps,
-which costs it about 0.5 dB at 10 MHz; its gain at 1 MHz agrees with the core
-bench within 0.1 dB.
+bench on the schematic.
 
-========= ============= =============== ===============
-Corner    core, layout  core, schematic ac, schematic
-========= ============= =============== ===============
-tt        18.12 dB      18.07 dB        17.60 dB
-ss_cold   20.10 dB      20.11 dB        19.53 dB
-ff_hot    16.04 dB      15.94 dB        15.59 dB
-========= ============= =============== ===============
+========= ============= ===============
+Corner    Layout        Schematic
+========= ============= ===============
+tt        17.19 dB      17.16 dB
+ss_cold   19.20 dB      19.23 dB
+ff_hot    15.05 dB      14.98 dB
+========= ============= ===============
 
-The layout fault of the configuration straps the drain of one M1 unit to
+The ac and supply benches of the models configuration at tt give the figures
+below on the extraction and on the schematic netlists.
+
+================ ============= ===============
+Figure           Extraction    Schematic
+================ ============= ===============
+gain_db          16.69 dB      16.67 dB
+boost_db         4.21 dB       4.22 dB
+bw_mhz           147.2 MHz     161.9 MHz
+phase_deg        181.50 deg    181.62 deg
+psrr_db          36.6 dB       48.7 dB
+================ ============= ===============
+
+Of the 14.7 MHz of bandwidth lost, the wiring on FBO and FBI takes 8.8 MHz,
+that on OUTP and OUTN 5.4 MHz and that on SRC 2.6 MHz, as found by removing
+each from copies of the tt ac deck. The psrr row is missed, because the
+n-well of M6 loads VBPF with 97 fF to VSS that the schematic lacks (see
+layout-vbpf-well).
+
+The layout fault of the configuration straps the drain of one M1 finger to
 OUTP, and LVS catches it.
