@@ -3,7 +3,7 @@
 * ----------------------------------------------------------------------------
 
 .param vcm   = 1.2
-.param vrefh = 1.27
-.param vrefl = 1.13
+.param vrefh = 1.235
+.param vrefl = 1.165
 .param ibias = 20u
 .param cload = 250f
