@@ -46,7 +46,6 @@ set device_table [subst {
     fb.M4       nfet  10               0.5          FBB       RP         FT
     fb.M5A      nfet  6                2            FT        G          S5A
     fb.M5B      nfet  6                2            FT        G          S5B
-    fb.M6       pfet  10               10           VBPF      VDD        VBPF
     fb.M7       nfet  1                0.15         VBPF      FB_DONE_N  VBP
     fb.MR       nfet  6                2            X         G          SR
     fb.MFX      nfet  5                2            VDD       X          XS
@@ -95,16 +94,31 @@ foreach {name length lower upper} $resistor_table {
     set res_nets($name)   [list $lower $upper]
 }
 
-# The filter units (res_high_po_0p35, 118 um) lie in one band, R8 below R4.
-# Each chain turns at every unit and so starts and ends on the right.
+# The filter units (res_high_po_0p35, 118 um) lie in two bands, R8 in an
+# n-well on VDD below R4 over the substrate. Each chain turns at every unit
+# and so starts and ends on the right, VBPF and FOLLOWER at the bottom.
 #   unit        left      right
-set filter_table {
-    fb.R8F      VBPM5     VBPF
+set r8_table {
+    fb.R8R      VBPM17    VBPF
+    fb.R8Q      VBPM17    VBPM16
+    fb.R8P      VBPM15    VBPM16
+    fb.R8O      VBPM15    VBPM14
+    fb.R8N      VBPM13    VBPM14
+    fb.R8M      VBPM13    VBPM12
+    fb.R8L      VBPM11    VBPM12
+    fb.R8K      VBPM11    VBPM10
+    fb.R8J      VBPM9     VBPM10
+    fb.R8I      VBPM9     VBPM8
+    fb.R8H      VBPM7     VBPM8
+    fb.R8G      VBPM7     VBPM6
+    fb.R8F      VBPM5     VBPM6
     fb.R8E      VBPM5     VBPM4
     fb.R8D      VBPM3     VBPM4
     fb.R8C      VBPM3     VBPM2
     fb.R8B      VBPM1     VBPM2
     fb.R8A      VBPM1     VBP
+}
+set r4_table {
     rep.R4A     FILTER1   FOLLOWER
     rep.R4B     FILTER1   FILTER2
     rep.R4C     FILTER3   FILTER2
@@ -119,11 +133,17 @@ set filter_table {
     rep.R4L     FILTER11  RP
 }
 set filter_length 118
-set filter_order  {}
-foreach {name left right} $filter_table {
-    set res_nets($name) [list $left $right]
-    lappend filter_order $name
+
+proc filter_units {table} {
+    set names {}
+    foreach {name left right} $table {
+        set ::res_nets($name) [list $left $right]
+        lappend names $name
+    }
+    return $names
 }
+set r8_order [filter_units $r8_table]
+set r4_order [filter_units $r4_table]
 
 # ---------------------------------------------------------------- drawing helpers
 
@@ -557,19 +577,23 @@ proc res_array {prefix order x0 y dummy_length {bottom_rail ""} {top_rail ""}} {
     dict create ring $ring lower $exits rail $rail
 }
 
-# The filter band: res_high_po_0p35 units lying down, stacked upwards from
-# the first unit's centre line at y, with their left heads starting at x.
+# A filter band: res_high_po_0p35 units lying down, stacked upwards from
+# the first unit's centre line at y, with their left heads starting at x,
+# in a p-tap ring (nfet) or in an n-well inside an n-tap ring (pfet). The
+# n-tap ring stands 0.4 um further out, because N+ diffusion must keep
+# 0.525 um from the resistor's rpm layer.
 # A dummy at each end is tied to the ring. Neighbouring heads of one net
 # join in metal1; the others are the exits, as {net {x y}} for the centre
 # of the head.
 set band_pitch 0.83
 
-proc res_band {prefix order x y length} {
+proc res_band {prefix order x y length {type nfet}} {
     set span   [expr {2 * $::head + $length - 0.16}]
     set count  [llength $order]
     set y_last [expr {$y + ($count - 1) * $::band_pitch}]
-    set ring [list [expr {$x - 0.565}] [expr {$y - 0.74}] \
-        [expr {$x + $span + 0.565}] [expr {$y_last + 0.74}]]
+    set clear  [expr {$type eq "pfet" ? 0.4 : 0.0}]
+    set ring [list [expr {$x - 0.565 - $clear}] [expr {$y - 0.74 - $clear}] \
+        [expr {$x + $span + 0.565 + $clear}] [expr {$y_last + 0.74 + $clear}]]
     set heads [list [expr {$x + $::head / 2.0}] [expr {$x + $span - $::head / 2.0}]]
 
     set placed {}
@@ -587,7 +611,7 @@ proc res_band {prefix order x y length} {
         }
         incr index
     }
-    tap_ring nfet {*}$ring
+    tap_ring $type {*}$ring
 
     set exits {}
     foreach side {0 1} {
@@ -620,14 +644,15 @@ set rows {}
 
 # main column (tail, pair, RL), feedback column (feedback pair, followers,
 # RF under CG), reference column (feedback tail, degeneration, X
-# regulation, hold-off) and the switch column; above them the filter band
-# and the filter capacitors M16 and M6 under the MIMs
+# regulation, hold-off) and the switch column; above them the two filter
+# bands under C2 of fb_amp, and M16 under the SRC capacitors at the top
 set col_a   23.0
 set col_b   63.85
 set col_c  101.3
 set col_s  123.0
 set x_m16   32.84
-set x_m6    97.14
+set x_c2_fb  78.6
+set x_c1_rep 104.5
 
 set y_lower      8.5
 set y_cascode   23.0
@@ -644,8 +669,11 @@ set y_sinks     49.8
 set y_mirror    60.6
 set y_holdoff   66.0
 set y_cg        56.3
-set y_band      71.74
-set y_m16      100.3
+set y_r8        71.74
+set y_r4        90.79
+set y_c2_fb     88.3
+set y_c1_rep   110.0
+set y_m16      114.37
 
 set x_sinks     [expr {$col_c - 4.0}]
 set x_pair_x    [expr {$col_c + 5.0}]
@@ -669,7 +697,7 @@ set y_vss_rl     56.85
 set y_fol_run    67.9
 set y_vbp_run    68.6
 set y_rp_run     69.3
-set y_vbpf_run   70.0
+set y_vbpf_run   70.6
 
 # port ends and metal3 tracks
 set x_spine_left    1.0
@@ -1026,22 +1054,33 @@ vwire m3 $x_tab $y_vdd [expr {$y_cg - 9.5}]
 hwire m4 [expr {$col_b + 9.0}] $x_g_track $y_mirror 0.6
 via3 $x_g_track $y_mirror
 
-# ---------------------------------------------------------------- filter band
+# ---------------------------------------------------------------- filter bands
 
-# The four exits run in metal2 along their own units, leftwards to tracks
-# over the switch column.
-set band [res_band xband [concat dummy $filter_order dummy] $x_band $y_band $filter_length]
-set band_ring [dict get $band ring]
-foreach {net x_exit} [list VBPF $x_vbpf_exit VBP $x_vbp_exit FOLLOWER $x_fol_exit RP $x_rp_exit] {
+# R8 lies in an n-well tied to VDD so that its capacitance returns to the
+# supply, as VBPF must. The four exits run in metal2 along their own units,
+# leftwards to tracks over the switch column.
+set r8_band [res_band xr8 [concat dummy $r8_order dummy] $x_band $y_r8 $filter_length pfet]
+set r4_band [res_band xr4 [concat dummy $r4_order dummy] $x_band $y_r4 $filter_length]
+foreach {net x_exit band} [list VBPF $x_vbpf_exit $r8_band VBP $x_vbp_exit $r8_band \
+                                FOLLOWER $x_fol_exit $r4_band RP $x_rp_exit $r4_band] {
     lassign [dict get $band exits $net] x y
     via1 $x $y
     hwire m2 $x_exit $x $y 0.32
     via2 $x_exit $y
     set y_exit($net) $y
 }
-via1 [lindex $band_ring 0] [expr {$y_band + 8.0}]
-hwire m2 $x_spine_left [lindex $band_ring 0] [expr {$y_band + 8.0}]
-via2 $x_spine_left [expr {$y_band + 8.0}]
+
+set y_r8_tie [expr {$y_r8 + 9.5 * $band_pitch}]
+set x_r8_ring [lindex [dict get $r8_band ring] 2]
+via1 $x_r8_ring $y_r8_tie
+hwire m2 $x_vdd_track $x_r8_ring $y_r8_tie
+via2 $x_vdd_track $y_r8_tie
+
+set y_r4_tie [expr {$y_r4 + 5.0}]
+set x_r4_ring [lindex [dict get $r4_band ring] 0]
+via1 $x_r4_ring $y_r4_tie
+hwire m2 $x_spine_left $x_r4_ring $y_r4_tie
+via2 $x_spine_left $y_r4_tie
 
 # runs from the feedback column
 foreach {net x_track x_exit y_run} [list \
@@ -1053,27 +1092,20 @@ foreach {net x_track x_exit y_run} [list \
     hwire m2 $x_track $x_exit $y_run
     via2 $x_exit $y_run
 }
-vwire m3 $x_fol_track $y_fol $y_fol_run
-vwire m3 $x_vbp_track $y_vbp $y_vbp_run
+vwire m3 $x_fol_track  $y_fol          $y_fol_run
+vwire m3 $x_vbp_track  $y_vbp          $y_vbp_run
+vwire m3 $x_rp_track   $y_rp_gates     $y_rp_run
+vwire m3 $x_vbpf_track $y_vbpf_under   $y_vbpf_run
 
-# ---------------------------------------------------------------- M16 and M6
+# ---------------------------------------------------------------- M16
 
-# M6's ring is level with the top of M16's, so that M16's RP strap can
-# pass under M6 to the RP track.
+# M16's RP strap runs under C2 of fb_amp to the RP exit track.
 row m16 nfet $x_m16 $y_m16 [lrepeat 6 rep.M16]
 strap m16 VSS $y_m16
 ring_to_spine m16 left [expr {$y_m16 + 5.0}] $x_spine_left
-set y_rp_m16 [gate_strap m16 RP bottom $x_rp_track]
-via2 $x_rp_track $y_rp_m16
-vwire m3 $x_rp_track $y_rp_gates $y_rp_m16
-
-set y_m6 [expr {[ring_y m16 top] - 5.0 - $ring_offset(pfet)}]
-row m6 pfet $x_m6 $y_m6 [lrepeat 6 fb.M6] VBPF
-strap m6 VBPF $y_m6 $x_vbpf_track
-via2 $x_vbpf_track $y_m6
-vwire m3 $x_vbpf_track $y_vbpf_under $y_m6
-set y_vdd_m6 [gate_strap m6 VDD bottom $x_vdd_track]
-via2 $x_vdd_track $y_vdd_m6
+set y_rp_m16 [gate_strap m16 RP bottom $x_rp_exit]
+via2 $x_rp_exit $y_rp_m16
+vwire m3 $x_rp_exit $y_exit(RP) $y_rp_m16
 
 # ---------------------------------------------------------------- MIM capacitors
 
@@ -1094,13 +1126,24 @@ vwire m3 $x_src [expr {$y_cascode + 3.0}] $y_src_top
 via3 $x_src $y_src_top
 vwire m4 $x_src $y_src_top [expr {$y_m16 - 11.5}] 0.6
 
-# C1 of fb_replica over the band
+# C2 of fb_amp over both bands, between the SRC capacitors and the feedback
+# tracks. Its top plate drops in metal4 onto the end of the VBPF track, and
+# its bottom plate joins the VDD track in metal3.
+set cell [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w 32 l 32]
+place xc2_fb $cell $x_c2_fb $y_c2_fb
+via3 $x_vbpf_track $y_vbpf_run
+vwire m4 $x_vbpf_track $y_vbpf_run [expr {$y_c2_fb - 15.0}]
+hwire m3 [expr {$x_c2_fb + 16.5}] $x_vdd_track $y_c2_fb 1.0
+
+# C1 of fb_replica at the top right, fed from M16's RP strap
 set cell [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w 10 l 10]
-set x_c1_rep [expr {$x_rp_track + 10.4}]
-set y_c1_rep [expr {$y_band + 7.9}]
 place xc1_rep $cell $x_c1_rep $y_c1_rep
-hwire m4 $x_rp_track [expr {$x_c1_rep - 4.5}] $y_c1_rep 0.6
-via3 $x_rp_track $y_c1_rep
+set x_rp_drop [expr {$x_c1_rep - 7.5}]
+via2 $x_rp_drop $y_rp_m16
+via3 $x_rp_drop $y_rp_m16
+square m3 $x_rp_drop $y_rp_m16 0.5
+vwire m4 $x_rp_drop $y_rp_m16 $y_c1_rep 0.6
+hwire m4 $x_rp_drop [expr {$x_c1_rep - 4.5}] $y_c1_rep 0.6
 hwire m3 [expr {$x_c1_rep + 5.5}] $x_vdd_track $y_c1_rep 1.0
 
 # ---------------------------------------------------------------- switch column
@@ -1213,7 +1256,7 @@ ring_to_spine m17 left $y_lower $x_vdd_track
 # ---------------------------------------------------------------- VDD track
 
 riser $x_vdd_track $y_lower [expr {$y_follow_x - 1.5}]
-vwire m3 $x_vdd_track $y_holdoff $y_vdd_m6
+vwire m3 $x_vdd_track $y_holdoff $y_c1_rep
 
 # ---------------------------------------------------------------- ground
 
