@@ -695,8 +695,8 @@ set y_vss_r5     30.0
 set y_vss_rf     50.0
 set y_vss_rl     56.85
 set y_fol_run    67.9
-set y_vbp_run    68.6
-set y_rp_run     69.3
+set y_rp_run     68.6
+set y_vbp_run    69.3
 set y_vbpf_run   70.6
 
 # port ends and metal3 tracks
@@ -708,7 +708,8 @@ set x_src          46.5
 set x_rd_channel   47.3
 set x_vdd_join     48.3
 set x_fs           [expr {$col_b - 5.9}]
-set x_fol_track    87.7
+set x_fol_track    86.9
+set x_vbpf_shield  87.7
 set x_vbpf_track   88.5
 set x_vbp_track    89.3
 set x_rp_track     90.1
@@ -1096,6 +1097,12 @@ vwire m3 $x_fol_track  $y_fol          $y_fol_run
 vwire m3 $x_vbp_track  $y_vbp          $y_vbp_run
 vwire m3 $x_rp_track   $y_rp_gates     $y_rp_run
 vwire m3 $x_vbpf_track $y_vbpf_under   $y_vbpf_run
+
+# VBPF runs between a VDD shield and VBP, carried down for the purpose,
+# because its coupling to FOLLOWER, RP or VSS returns the supply to FS.
+vwire m3 $x_vbpf_shield [expr {$y_vbpf_under - 0.2}] $y_vbpf_run
+via2 $x_vbpf_shield $y_vdd
+vwire m3 $x_vbp_track [expr {$y_vbpf_under - 0.2}] $y_vbp
 
 # ---------------------------------------------------------------- M16
 
