@@ -37,3 +37,8 @@ fb_replica at about twice its area (14 x 14 um) would restore the row at tt.
 A VBPF capacitor without a well, such as a cap_mim_m3_1 with its bottom
 plate on VDD, would remove the cause instead. Either must be checked at
 every corner and crossing on the extraction.
+
+fb_amp now holds VBPF with C2, a cap_mim_m3_1 of 32 x 32 um with its bottom
+plate on VDD, and the layout draws R8 in an n-well on VDD. The extracted
+VBPF has 4.2 fF to VSS, and psrr_db on the extraction is 52.7, 48.5 and
+53.3 dB at tt, ss_cold and ff_hot (see balun_core layout, section 3).
