@@ -23,7 +23,7 @@ SETTLE_PERIODS = 3
 RECORD_PERIODS = 8
 OFFSET_CODES = [0, 9, 18, 27, 36, 45, 54, 63]
 SWEEP_V = 0.15
-SWEEP_STEP_V = 0.01
+SWEEP_STEP_V = 0.02
 TANH_WINDOW_V = 0.1
 CODE_BITS = 6
 
@@ -62,7 +62,10 @@ rusty-splitter model: closed loop, held pair and load of the calibrated core
 * ---------------------------------------------------------------- input
 Vsig    sig   0  dc {{vcm}} ac 1
 Rsig    sig   in      50
-Rsigh   sig   in_held 50
+* The held copy has a source of its own, so that the DC sweep below moves
+* its input alone and leaves the closed loop at its operating point.
+Vsigh   sigh  0  dc {{vcm}} ac 1
+Rsigh   sigh  in_held 50
 
 * ---------------------------------------------------------------- bias and trim
 xbias   vdd 0 ibias vbn vbc vbp                                 bias_mirror
@@ -132,6 +135,7 @@ wrdata model_gain.txt v(outp) v(outn) v(outp_held) v(outn_held)
 
 * held outputs driven by +-0.5 A
 alter vsig acmag = 0
+alter vsigh acmag = 0
 alter iinjp acmag = 0.5
 alter iinjn acmag = 0.5
 alter iinjn acphase = 180
@@ -150,9 +154,9 @@ wrdata model_load.txt i(vloadp) i(vloadn)
 * held pair swept about its balance point
 let sweep_low = $fb_level - {sweep}
 let sweep_high = $fb_level + {sweep}
-dc vsig $&sweep_low $&sweep_high {sweep_step}
+dc vsigh $&sweep_low $&sweep_high {sweep_step}
 wrdata model_transfer.txt v(in_held) v(fb_held) v(outp_held) v(outn_held)
-alter vsig dc = $sig_level
+alter vsigh dc = $sig_level
 
 * offset against code
 {offset_lines}

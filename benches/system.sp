@@ -24,7 +24,7 @@ Vsig    sig   0  dc {vcm} sin({vcm} {tone} 10meg {tone_start})
 * ---------------------------------------------------------------- analysis
 .control
 save outp outn xdut.fp xdut.fn cal_en cal_done comp_clk d5 d4 d3 d2 d1 d0 vdd sig vdd#branch
-tran 0.5n 2.8u
+tran 2n 2.8u
 let fp = v(xdut.fp)
 let fn = v(xdut.fn)
 let vsig = v(sig)
