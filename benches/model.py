@@ -105,7 +105,7 @@ Cloadp  loadp 0 {{cload}}
 Cloadn  loadn 0 {{cload}}
 
 * ---------------------------------------------------------------- trim search
-.include {lib}/trim_search.inc
+.include {lib}/null_search.inc
 
 * ---------------------------------------------------------------- analysis
 .control
