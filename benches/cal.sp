@@ -14,7 +14,7 @@ rusty-splitter cal: start-up calibration of the whole circuit with sar_cal
 .include $ROOT/benches/lib/calibration_drive.inc
 
 * ---------------------------------------------------------------- options
-.option method=gear
+.option method=gear reltol=3e-3
 
 * ---------------------------------------------------------------- supply moves
 * done comes at 1.652 us, 16 clock cycles after CAL_EN, so the first move
@@ -40,8 +40,9 @@ Vsig    sig   0  {vcm}
 
 * ---------------------------------------------------------------- analysis
 .control
-* A 2 ns step gives the figures of a 0.5 ns one within 0.01 mV (0.005 mV on
-* the settling error) at 60 % of the CPU time.
+* A 2 ns step with reltol 3e-3 gives the figures of a 0.5 ns step at the
+* default tolerance within 0.01 mV (0.005 mV on the settling error) at 40 %
+* of the CPU time.
 save outp outn xdut.fp xdut.fn cal_en cal_done comp_clk d5 d4 d3 d2 d1 d0 vdd vddd
 tran 2n $&stop_s
 let fp = v(xdut.fp)

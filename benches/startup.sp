@@ -13,7 +13,7 @@ rusty-splitter startup: supply ramp, late bench current, then calibration
 .include $ROOT/benches/lib/sar_logic.spice
 
 * ---------------------------------------------------------------- options
-.option method=gear
+.option method=gear reltol=3e-3
 
 * ---------------------------------------------------------------- parameters
 .param ramp = 10n

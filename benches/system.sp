@@ -11,7 +11,7 @@ rusty-splitter system: calibrate, then convert a 10 MHz tone
 .include $ROOT/benches/lib/calibration_drive.inc
 
 * ---------------------------------------------------------------- options
-.option method=gear
+.option method=gear reltol=3e-3
 
 * ---------------------------------------------------------------- supply
 Vdd     vdd    0 {vdd}
