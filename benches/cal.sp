@@ -4,10 +4,7 @@ rusty-splitter cal: start-up calibration of the whole circuit with sar_cal
 * ----------------------------------------------------------------------------
 * Starts from the operating point at the reset code and reads the offset
 * 700 to 800 ns after done, once the filter switch on RP has opened and the
-* output has settled. The macro supply then moves with the code held
-* to each end of 1.71 to 1.89 V that the corner is not already at (both at
-* typical, one elsewhere), 50 ns a move, and holds each end for 160 ns. The
-* figures come from benches/measure.py.
+* output has settled. The figures come from benches/measure.py.
 
 * ---------------------------------------------------------------- include
 .include $ROOT/benches/lib/conditions.inc
@@ -16,24 +13,14 @@ rusty-splitter cal: start-up calibration of the whole circuit with sar_cal
 * ---------------------------------------------------------------- options
 .option method=gear reltol=3e-3
 
-* ---------------------------------------------------------------- supply moves
-* done comes at 1.652 us, 16 clock cycles after CAL_EN, so the first move
-* starts 8 ns after the offset window. The run goes on at the 2 ns step of
-* the calibration, so every nanosecond here costs CPU in each sample.
-.param vdd_low     = 1.71
-.param vdd_high    = 1.89
-.param move_start  = 2.46u
-.param move_ramp   = 50n
-.param move_hold   = 160n
-.param inside      = {vdd > vdd_low + 5m && vdd < vdd_high - 5m ? 1 : 0}
-.param vdd_first   = {vdd < vdd_high - 5m ? vdd_high : vdd_low}
-.param vdd_second  = {inside ? vdd_low : vdd_first}
-.csparam stop_s    = {move_start + (1 + inside) * (move_ramp + move_hold)}
+* ---------------------------------------------------------------- stop
+* done comes at 1.652 us, 16 clock cycles after CAL_EN, and the offset
+* window ends 800 ns later. The supply moves are in cal_supply, which runs
+* at the nominal sample only.
+.csparam stop_s = 2.47u
 
-Vdd     vdd    0 pwl(0 {vdd} {move_start} {vdd}
-+                    {move_start + move_ramp} {vdd_first}
-+                    {move_start + move_ramp + move_hold} {vdd_first}
-+                    {move_start + 2 * move_ramp + move_hold} {vdd_second})
+* ---------------------------------------------------------------- supply
+Vdd     vdd    0 {vdd}
 
 * ---------------------------------------------------------------- input at rest
 Vsig    sig   0  {vcm}

@@ -53,9 +53,12 @@ BENCHES = [
           about="The startup bench ramps the supply from 0 V, brings the bench "
                 "current late and raises CAL_EN after the least delay."),
     Bench("cal", ["offset_mv", "offset_before_mv", "cal_time_us", "code",
-                  "settle_error_mv", "offset_supply_mv", "offset_1v*_mv"],
+                  "settle_error_mv"],
           about="The cal bench runs the whole calibration with the SAR in d_cosim, "
                 "at the nominal sample."),
+    Bench("cal_supply", ["offset_supply_mv", "offset_1v*_mv"],
+          about="The cal_supply bench calibrates, then moves the macro supply to the "
+                "ends of its range with the code held."),
     Bench("supply", ["psrr_db", "supply_db", "signal_db", "code"],
           about="The supply bench drives the macro supply with 1 V at 1 MHz, the input "
                 "quiet, and gives the supply rejection referred to the input."),

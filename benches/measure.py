@@ -710,7 +710,7 @@ def noise_figures(folder):
 CAL_COLUMNS = ["time", "vdd", "outp", "outn", "fp", "fn", "cal_en", "done", "comp_clk"] + CODE_BITS
 
 
-USAGE = """usage: measure.py cal|system|startup|tone|noise [FOLDER]
+USAGE = """usage: measure.py cal|cal_supply|system|startup|tone|noise [FOLDER]
        measure.py tone-levels FOLDER..."""
 
 
@@ -720,7 +720,7 @@ def main(argv):
             print(line)
         return
 
-    if len(argv) not in (2, 3) or argv[1] not in ("cal", "system", "startup", "tone", "noise"):
+    if len(argv) not in (2, 3) or argv[1] not in ("cal", "cal_supply", "system", "startup", "tone", "noise"):
         raise MeasureError(USAGE)
     bench = argv[1]
     folder = argv[2] if len(argv) == 3 else os.environ.get("SIGNOFF_DIR")
@@ -728,7 +728,9 @@ def main(argv):
         raise MeasureError("no folder given and SIGNOFF_DIR is unset")
 
     if bench == "cal":
-        table = read_table(os.path.join(folder, "cal.txt"), CAL_COLUMNS + ["vddd"])
+        figures = calibration_figures(read_table(os.path.join(folder, "cal.txt"), CAL_COLUMNS + ["vddd"]))
+    elif bench == "cal_supply":
+        table = read_table(os.path.join(folder, "cal_supply.txt"), CAL_COLUMNS + ["vddd"])
         figures = calibration_figures(table)
         figures.update(supply_move_figures(table))
     elif bench == "system":

@@ -527,19 +527,27 @@ def test_supply_that_moves_inside_the_offset_window_fails():
 
 
 def test_supply_moves_through_the_command_and_a_garbled_table(tmp_path):
-    write_table(tmp_path / "cal.txt", supply_table(), digits=10)
-    result = run_measure("cal", tmp_path, check=True)
+    write_table(tmp_path / "cal_supply.txt", supply_table(), digits=10)
+    result = run_measure("cal_supply", tmp_path, check=True)
     figures = dict(line.split(" = ") for line in result.stdout.splitlines())
     assert float(figures["offset_supply_mv"]) == pytest.approx(76.4, abs=0.01)
     assert float(figures["offset_mv"]) == pytest.approx(8.0, abs=0.01)
 
-    lines = (tmp_path / "cal.txt").read_text().splitlines()
+    lines = (tmp_path / "cal_supply.txt").read_text().splitlines()
     lines[2200] = lines[2200].replace("e+00", "e+0O", 1)
-    (tmp_path / "cal.txt").write_text("\n".join(lines) + "\n")
-    result = run_measure("cal", tmp_path)
+    (tmp_path / "cal_supply.txt").write_text("\n".join(lines) + "\n")
+    result = run_measure("cal_supply", tmp_path)
     assert result.returncode != 0
     assert "not a number" in result.stderr
     assert "offset_supply_mv" not in result.stdout
+
+
+def test_calibration_alone_prints_no_supply_figure(tmp_path):
+    write_table(tmp_path / "cal.txt", supply_table(), digits=10)
+    result = run_measure("cal", tmp_path, check=True)
+    figures = dict(line.split(" = ") for line in result.stdout.splitlines())
+    assert float(figures["offset_mv"]) == pytest.approx(8.0, abs=0.01)
+    assert "offset_supply_mv" not in figures
 
 
 def test_cal_table_without_the_logic_supply_fails(tmp_path):
