@@ -3,7 +3,7 @@ rusty-splitter cal: start-up calibration of the whole circuit with sar_cal
 * cal.sp  offset calibration from the reset code
 * ----------------------------------------------------------------------------
 * Starts from the operating point at the reset code and reads the offset
-* 700 to 800 ns after done, once the filter switch on RP has opened and the
+* 500 to 600 ns after done, once the filter switch on RP has opened and the
 * output has settled. The figures come from benches/measure.py.
 
 * ---------------------------------------------------------------- include
@@ -15,9 +15,9 @@ rusty-splitter cal: start-up calibration of the whole circuit with sar_cal
 
 * ---------------------------------------------------------------- stop
 * done comes at 1.652 us, 16 clock cycles after CAL_EN, and the offset
-* window ends 800 ns later. The supply moves are in cal_supply, which runs
+* window ends 600 ns later. The supply moves are in cal_supply, which runs
 * at the nominal sample only.
-.csparam stop_s = 2.47u
+.csparam stop_s = 2.27u
 
 * ---------------------------------------------------------------- supply
 Vdd     vdd    0 {vdd}

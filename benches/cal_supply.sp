@@ -3,7 +3,7 @@ rusty-splitter cal_supply: calibration, then the supply moved with the code held
 * cal_supply.sp  offset after calibration against the supply
 * ----------------------------------------------------------------------------
 * Starts from the operating point at the reset code and reads the offset
-* 700 to 800 ns after done, once the filter switch on RP has opened and the
+* 500 to 600 ns after done, once the filter switch on RP has opened and the
 * output has settled. The macro supply then moves with the code held
 * to each end of 1.71 to 1.89 V that the corner is not already at (both at
 * typical, one elsewhere), 50 ns a move, and holds each end for 160 ns. The
@@ -22,7 +22,7 @@ rusty-splitter cal_supply: calibration, then the supply moved with the code held
 * the calibration, so every nanosecond here costs CPU in each sample.
 .param vdd_low     = 1.71
 .param vdd_high    = 1.89
-.param move_start  = 2.46u
+.param move_start  = 2.26u
 .param move_ramp   = 50n
 .param move_hold   = 160n
 .param inside      = {vdd > vdd_low + 5m && vdd < vdd_high - 5m ? 1 : 0}

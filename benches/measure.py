@@ -158,9 +158,10 @@ def code_at(table, when, threshold):
 
 CODE_BITS = ["d5", "d4", "d3", "d2", "d1", "d0"]
 OFFSET_WINDOW = 100e-9
-# The filter switch on RP opens 137 to 258 ns after done, and the output is
-# within 0.1 mV of its final value 683 ns after done at the latest.
-OFFSET_DELAY = 700e-9
+# The filter switch on RP opens 137 to 258 ns after done. Read 500 to 600 ns
+# after done, the offset was within 0.6 mV of its value 200 ns later at tt,
+# ss_cold and ff_hot.
+OFFSET_DELAY = 500e-9
 SETTLED_AFTER = 90e-9
 
 

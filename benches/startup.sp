@@ -63,7 +63,7 @@ Coutn_ref  outn_ref 0 {cload}
 * ---------------------------------------------------------------- analysis
 .control
 save outp outn xdut.fp xdut.fn xdut.vbn xdut.vbc xdut.vbp xdut.fb cal_en cal_done comp_clk d5 d4 d3 d2 d1 d0 vdd vdd_ref vbn_ref vbc_ref vbp_ref fb_ref
-tran 2n 3.7u
+tran 2n 3.5u
 let fp = v(xdut.fp)
 let fn = v(xdut.fn)
 let vbn = v(xdut.vbn)

@@ -111,7 +111,7 @@ def test_settle_error_is_the_worst_edge_in_either_order(errors, worst):
 
 def test_run_that_stops_too_soon_fails():
     with pytest.raises(measure.MeasureError, match="before the offset window"):
-        measure.calibration_figures(calibration_table(done=1.9e-6, stop=2.5e-6))
+        measure.calibration_figures(calibration_table(done=1.9e-6, stop=2.4e-6))
 
 
 def test_missing_done_fails():
@@ -523,7 +523,7 @@ def test_run_that_stops_during_the_second_hold_fails():
 
 def test_supply_that_moves_inside_the_offset_window_fails():
     with pytest.raises(measure.MeasureError, match="before the offset window"):
-        measure.supply_move_figures(supply_table(move=2.4e-6))
+        measure.supply_move_figures(supply_table(move=2.2e-6))
 
 
 def test_supply_moves_through_the_command_and_a_garbled_table(tmp_path):
