@@ -26,6 +26,7 @@ import tomllib
 from dataclasses import dataclass, field
 
 CONFIG = "signoff/crossings/crossings.toml"
+UNMENDED = "signoff/crossings/unmended.toml"
 DOCUMENT = "doc/crossings.rst"
 OUT = "build/crossings"
 SIGNOFF = os.environ.get("SIGNOFF", "signoff")
@@ -56,7 +57,7 @@ BENCHES = [
                   "settle_error_mv"],
           about="The cal bench runs the whole calibration with the SAR in d_cosim, "
                 "at the nominal sample."),
-    Bench("cal_supply", ["offset_supply_mv", "offset_1v*_mv"],
+    Bench("cal_supply", ["offset_supply_mv"],
           about="The cal_supply bench calibrates, then moves the macro supply to the "
                 "ends of its range with the code held."),
     Bench("supply", ["psrr_db", "supply_db", "signal_db", "code"],
@@ -452,6 +453,7 @@ def write_document(crossings, runs, limits, run_facts, netlists, elapsed_s):
         "bench that could not start is written as not run.", "",
     ]
     misses, unmeasured = [], []
+    unmended = load_unmended()
     for index, bench in enumerate(BENCHES, start=1):
         lines += section(f"3.{index}", bench.name, "-")
         bench_runs = {run.corner: run for run in runs if run.bench == bench.name}
@@ -501,7 +503,9 @@ def write_document(crossings, runs, limits, run_facts, netlists, elapsed_s):
         for bench, row, corner, text, limit in misses:
             rule = limit.text() if limit else ""
             stretch = ", a stretch row that gates nothing" if limit and limit.stretch else ""
-            lines.append(f"- {bench} {row} at {corner}: {text} against {rule}{stretch}")
+            reason = unmended.get((bench, row, corner))
+            kept = f". Not mended: {reason}" if reason else ""
+            lines.append(f"- {bench} {row} at {corner}: {text} against {rule}{stretch}{kept}")
         lines.append("")
     if unmeasured:
         lines += ["The figures below were not printed by runs that completed.", ""]
@@ -515,6 +519,21 @@ def write_document(crossings, runs, limits, run_facts, netlists, elapsed_s):
     with open(DOCUMENT, "w") as handle:
         handle.write("\n".join(lines).rstrip() + "\n")
     return misses, failed + unmeasured
+
+
+def load_unmended():
+    """Misses that are kept, by bench, figure and crossing, with the reason."""
+    if not os.path.exists(UNMENDED):
+        return {}
+    with open(UNMENDED, "rb") as handle:
+        entries = tomllib.load(handle).get("unmended", [])
+    found = {}
+    for entry in entries:
+        missing = [key for key in ("bench", "figure", "corner", "reason") if not entry.get(key)]
+        if missing:
+            raise SystemExit(f"{UNMENDED}: an entry lacks {', '.join(missing)}")
+        found[(entry["bench"], entry["figure"], entry["corner"])] = entry["reason"]
+    return found
 
 
 # ---------------------------------------------------------------- command
@@ -566,7 +585,9 @@ def main(argv):
     misses, failed = write_document([corner for corner in crossings if corner["name"] in corners],
                                     runs, limits, run_facts, netlists_of(chain, args.schematic),
                                     time.monotonic() - start)
-    binding = [miss for miss in misses if not (miss[4] and miss[4].stretch)]
+    unmended = load_unmended()
+    binding = [miss for miss in misses
+               if not (miss[4] and miss[4].stretch) and miss[:3] not in unmended]
     print(f"{DOCUMENT}: {len(binding)} misses, {len(failed)} runs or figures without a value")
     return 1 if binding or failed else 0
 

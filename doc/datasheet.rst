@@ -7,26 +7,34 @@ rusty-splitter active balun with offset trim
 
 rusty-splitter is an SKY130 analog hard macro that turns a single-ended
 sensor or line signal into the differential drive of a high-speed ADC
-sampler. It gives 15.7 dB or more of conversion gain with a -3 dB bandwidth
-of 118 MHz or more over the corners, and calibrates its output offset at
-every start-up.
+sampler. It gives 14.7 dB or more of conversion gain with a -3 dB bandwidth
+of 132 MHz or more over the corners, calibrates its output offset at every
+start-up, and holds that offset against the supply.
 
 The signal path is a resistor-loaded NMOS pair (main_pair) with a cascoded
 tail. IN drives one gate. A feedback amplifier (fb_amp) senses the pair's
 coupled-source node SRC through a PMOS source follower, inverts and amplifies
 it in a resistor-loaded NMOS pair, and drives the other gate, so the common
 mode at the tail is held by feedback. With loop gain T the differential input
-grows by (1+2T)/(1+T) and the common mode falls by 1/(1+T), as in "An Active
-Balun for High-CMRR IC Design" (Centurelli et al., section II). The two
-blocks form balun_core, which is drawn and extracted.
+grows by (1+2T)/(1+T) for a symmetric pair and the common mode falls by
+1/(1+T), as in "An Active Balun for High-CMRR IC Design" (Centurelli et al.,
+section II). The IN device has eight times the gate area of the other, for
+its flicker noise, so the pair is slightly asymmetric and the model of
+section 9 weights the two gates by their transconductance.
 
-A 6-bit R-string DAC (rdac6) across the reference window VREFH to VREFL
-drives the feedback pair's second input through a replica of the two level
-shifts, and so moves the output offset in steps of 10.3 to 16.8 mV. The
-calibration logic sar_cal reads the RC-filtered output (cal_filter) with a
-StrongARM comparator (strongarm) while the input rests at its common mode,
-and sets the code by successive approximation. A cascode mirror
-(bias_mirror) makes every bias from one bench current.
+The feedback pair's tail carries 2 (VDD - X) / RF, where X is held by a small
+amplifier at the midpoint of VREFH and VREFL, so the feedback output rests at
+that midpoint whatever the supply. A 6-bit R-string DAC (rdac6) across the
+reference window drives the feedback pair's second input through a replica
+of the two level shifts (fb_replica), and so moves the output offset in
+steps of 4.9 to 8.1 mV. The calibration logic sar_cal reads the RC-filtered
+output (cal_filter) with a StrongARM comparator (strongarm) while the input
+rests at its common mode, and sets the code by successive approximation.
+Once CAL_DONE is high, low-pass filters quiet the replica's output and the
+SRC follower's bias. A cascode mirror (bias_mirror) makes every bias from
+one bench current, and with no bench current the macro draws under 1 uA.
+main_pair, fb_replica and fb_amp form balun_core, which is drawn and
+extracted.
 
 The block diagram below shows the signal path and the calibration loop.
 
@@ -36,18 +44,18 @@ The block diagram below shows the signal path and the calibration loop.
                            |      ^ FBI                       |
                        SRC v      | FBO                       +--> cal_filter --> strongarm
                            fb_amp: SRC follower -> feedback pair                    |  ^ COMP_CLK
-                                                   ^ second input        DECISION v  |
-   VREFH, VREFL --> rdac6 -- VDAC --> NMOS replica -> PMOS replica         sar_cal --+--> CAL_DONE, CAL_SAT
-                      ^                                                     |  ^
-                      +------------------- D5..D0 --------------------------+  CLK, RST_N, CAL_EN
+                                   tail 2 (VDD - X)/RF ^ RP      DECISION v  |
+   VREFH, VREFL --> rdac6 -- VDAC --> fb_replica: NMOS -> PMOS -> filter   sar_cal --+--> CAL_DONE, CAL_SAT
+        |             ^                                                     |  ^
+        +-> X         +------------------- D5..D0 --------------------------+  CLK, RST_N, CAL_EN
    IBIAS --> bias_mirror --> VBN, VBC, VBP to every tail and follower source
 
 2 Pins
 ======
 
-The analog macro (rusty_splitter) has the pins below. D5 to D0, COMP_CLK and
-DECISION connect it to sar_cal, which is synthesised with the kit's
-sky130_fd_sc_hd cells.
+The analog macro (rusty_splitter) has the pins below. D5 to D0, COMP_CLK,
+DECISION and CAL_DONE connect it to sar_cal, which is synthesised with the
+kit's sky130_fd_sc_hd cells.
 
 ========== ========= ===========================================================
 Pin        Direction Function
@@ -58,12 +66,17 @@ IN         input     single-ended signal at 1.2 V common mode, through 50 ohm
 OUTP       output    positive output, rises with IN, 250 fF sampler load
 OUTN       output    negative output, 250 fF sampler load
 IBIAS      input     20 uA bench current into the macro
-VREFH      input     top of the DAC reference window, 1.27 V
-VREFL      input     bottom of the DAC reference window, 1.13 V
+VREFH      input     top of the reference window, 1.235 V
+VREFL      input     bottom of the reference window, 1.165 V
 D5 to D0   input     trim code from sar_cal, D5 the MSB
 COMP_CLK   input     comparator strobe from sar_cal, rising edge decides
 DECISION   output    high when the filtered OUTP was above OUTN at the strobe
+CAL_DONE   input     done of sar_cal; high turns on the filters of RP and VBP
 ========== ========= ===========================================================
+
+IN, VREFH, VREFL and IBIAS reach transistor gates or a diode-connected
+device directly and carry no protection of their own. They rely on the pad
+ring's ESD protection.
 
 sar_cal has the ports below. Its outputs are registered and clocked on the
 rising edge of CLK.
@@ -97,9 +110,22 @@ Process                    tt, ss, ff       ss_cold with high R and C, ff_hot wi
 Input common mode          1.2 V            through 50 ohm
 Load a side                250 fF           plus cal_filter
 Bench current IBIAS        20 uA
-Reference window           1.13 to 1.27 V   VREFL to VREFH
+Reference window           1.165 to 1.235 V VREFL to VREFH
 Clock of sar_cal           10 MHz           edges of 1 ns in the benches
 ========================== ================ ==========================================
+
+VREFH and VREFL must be symmetric about the input common mode, because the
+feedback output rests at their midpoint. The window must be 70 mV wide. A
+window narrower than about 50 mV no longer spans the null over mismatch,
+and a wider one makes each trim step larger. The references reach the
+output twice. Their difference sets the DAC level, which moves the output
+by about 5.6 times (6.4 mV for one 1.09 mV step at tt). Their mean sets the
+feedback output, which moves the output by about 1.4 times. Noise on the
+references is filtered by the RP filter above 12 kHz after calibration,
+but below that it reaches the output with these gains, so the references
+should be quiet to within about 10 uV rms over 1 kHz to 100 kHz for the
+offset to hold within 0.1 mV. The macro draws 4.1 uA at tt from VREFH into
+VREFL through the DAC string, and nothing else from them.
 
 4 Electrical characteristics
 ============================
@@ -115,20 +141,20 @@ corner, and the worst sample is given.
 =============================================== =========== ======= ======= ======= ==============
 Parameter                                       Limit       Min     Typ     Max     Source
 =============================================== =========== ======= ======= ======= ==============
-Conversion gain at 10 MHz (ac), dB              12 min      15.72   17.65   19.48   extracted core
-Gain over the held pair at 10 MHz (ac), dB      3 min       4.51    4.57    4.60    extracted core
--3 dB bandwidth (ac), MHz                       100 min     118.7   126.7   134.6   extracted core
-Phase of OUTP against OUTN, 50 MHz (ac), deg    175 to 185  178.55  178.67  178.74  extracted core
-Phase margin of the tail loop (loop), deg       45 min      101.0   102.6   106.1   extracted core
-Settling after the supply ramp (startup), us    1 max       0.306   0.317   0.333   extracted core
-Offset after calibration (cal), mV              25 max      10.1    12.8    17.1    extracted core
-Offset before calibration (cal), mV             reported    72.1    83.3    92.5    extracted core
-Calibration time (cal), us                      2 max       1.576   1.577   1.577   extracted core
-Whole circuit, 10 MHz tone (system), dB         12 min      15.71   17.64   19.47   extracted core
-Supply power after calibration (system), mW     2 max at tt         1.06            extracted core
-Input noise at 1 MHz (noise, stretch), nV/rtHz  8 max       42.1    44.0    46.5    extracted core
-Model against transistors at 10 MHz (model), dB 0.5 max     0.023   0.029   0.054   model
-HD3, 200 mVpp at 10 MHz (model, stretch), dBc   -50 max     -59.5   -58.6   -57.0   model
+Conversion gain at 10 MHz (ac), dB              12 min      14.68   16.69   18.57   extracted core
+Gain over the held pair at 10 MHz (ac), dB      3 min       4.11    4.21    4.23    extracted core
+-3 dB bandwidth (ac), MHz                       100 min     132.9   148.8   161.7   extracted core
+Phase of OUTP against OUTN, 50 MHz (ac), deg    175 to 185  181.13  181.59  181.94  extracted core
+Phase margin of the tail loop (loop), deg       45 min      74.6    74.6    77.0    extracted core
+Settling after the supply ramp (startup), us    1 max       0.456   0.456   0.572   extracted core
+Offset after calibration (cal), mV              25 max      5.98    7.69    7.81    extracted core
+Offset before calibration (cal), mV             reported    40.2    42.1    44.0    extracted core
+Calibration time (cal), us                      2 max       1.576   1.576   1.577   extracted core
+Whole circuit, 10 MHz tone (system), dB         12 min      14.67   16.68   18.56   extracted core
+Supply power after calibration (system), mW     2 max at tt         1.40            extracted core
+Input noise at 1 MHz (noise, stretch), nV/rtHz  8 max       27.7    30.1    32.6    extracted core
+Model against transistors at 10 MHz (model), dB 0.5 max     0.0022  0.0022  0.0059  model
+HD3, 200 mVpp at 10 MHz (model, stretch), dBc   -50 max     -60.0   -59.1   -57.5   model
 Logic bench failures (logic)                    0 max               0               model and RTL
 Unknown outputs after reset (reset)             0 max               0               RTL
 Routing violations (flow)                       0 max               0               OpenROAD flow
@@ -139,33 +165,51 @@ Hold slack at slow and fast (flow), ns          0 min               0.171       
 Min and max are the least and greatest of the three corners, and Typ is tt,
 except for the offset rows, where each column is the worst of 20 samples at
 one corner (ff_hot, tt and ss_cold from left to right), and the model
-agreement, which is the magnitude of the difference at each corner (ss_cold,
-tt, ff_hot). The power row holds at tt only, as the specification states.
-The logic and flow rows have no corner of the analog kind: the logic bench
-runs around the model, and the flow times sar_cal at its own slow and fast
-libraries.
+agreement, which is the magnitude of the difference at each corner. The
+power row holds at tt only, as the specification states. The logic and flow
+rows have no corner of the analog kind: the logic bench runs around the
+model, and the flow times sar_cal at its own slow and fast libraries.
+
+The offset after calibration holds at the supply and temperature at which
+the calibration ran. Section 7 gives its drift when either moves with the
+code held.
 
 The project's own rows, from the same run, are given below.
 
 =============================================== =========== ======= ======= ======= ==============
 Parameter                                       Limit       tt      ss_cold ff_hot  Source
 =============================================== =========== ======= ======= ======= ==============
-Comparator offset, larger of mean +- 3 sigma    3.5 max     2.45    2.15    3.07    schematic
-of 20 samples (comparator), mV
-Comparator input at each strobe against the     1 max       0.20    0.63    0.08    extracted core
+Comparator offset, mean - 3 sigma and mean +    -3.5 to 3.5 2.45    2.16    -3.07   schematic
+3 sigma of 20 samples, the larger (comparator),
+mV
+Comparator input at each strobe against the     1 max       0.16    0.42    0.09    extracted core
 settled value, worst of 20 samples (cal), mV
-Least headroom of the main tail, SRC follower   0 min       56.7    68.5    38.1    extracted core
+Least headroom of the main tail, SRC follower   0 min       56.8    68.7    38.2    extracted core
 and feedback pair and tail (ac), mV
 rdac6 steps at or below zero (dac)              0 max       0       0       0       schematic
-rdac6 largest DNL (dac), LSB                    0.5 max     1.0e-5  8.4e-6  1.3e-4  schematic
-Output offset per code, fitted (model), mV      -20.5 to    -13.35  -16.82  -10.26  extracted core
+rdac6 largest DNL (dac), LSB                    0.5 max     1.9e-5  1.8e-5  2.7e-4  schematic
+Output offset per code, fitted (model), mV      -20.5 to    -6.40   -8.10   -4.92   extracted core
                                                 -2.94
+Supply rejection at 1 MHz, input-referred       40 min      45.6    56.9    46.0    extracted core
+(supply), dB
+Offset with VDD moved, code held, worst end     25 max      6.15    8.46    4.75    extracted core
+(cal_supply), mV
+Macro current with IBIAS at zero (idle), uA     5 max       0.048   0.54    0.027   extracted core
+HD3, 200 mVpp at 10 MHz (tone), dBc             -50 max     -64.6   -66.0   -62.5   extracted core
+HD2, 200 mVpp at 10 MHz (tone, stretch), dBc    -50 max     -37.3   -37.8   -36.4   extracted core
 =============================================== =========== ======= ======= ======= ==============
 
 The trim step must be negative for the keep rule of sar_cal. At most
 20.5 mV keeps one step, the comparator's 3.5 mV and 1 mV of settling inside
 the 25 mV offset limit, and at least 2.94 mV lets the 63 steps span the
 92.5 mV worst offset before calibration either way.
+
+The bandwidth on the extracted core is 148.8, 132.9 and 161.7 MHz at tt,
+ss_cold and ff_hot, against 163.5, 144.9 and 180.0 MHz for the same ac
+bench on the schematic (``signoff sim signoff/rusty_splitter.toml ac
+--schematic`` at the commit of section 13). Extraction therefore costs 9.0,
+8.2 and 10.2 % of the bandwidth, most of it in the FBO to FBI wiring and on
+the outputs.
 
 5 Calibration
 =============
@@ -184,6 +228,15 @@ decision, 16 clock edges after cal_en rises, and CAL_SAT rises with it when
 the final code is 0 or 63. A new rise of cal_en restarts the search from any
 state, and rst_n returns every output to its reset value at once.
 
+While CAL_DONE is low, switches bypass the resistors of the two filters of
+balun_core, so the trials and the start-up see the core at full speed. When
+CAL_DONE rises, the VBP filter closes at once. The bypass of the RP filter
+opens 137 to 258 ns later through a slow gate drive, because sar_cal sets
+the final code on the same edge that raises done and RP must first settle
+to it. The charge that the switch leaves on the filter is taken back by a
+dummy device, and the output moves by less than 0.3 mV. The offset after
+calibration is read 500 to 600 ns after CAL_DONE, with the filters closed.
+
 The calibration transient below was taken from the cal bench of the sign-off
 run at tt. The upper trace is the output offset and the filtered offset that
 the comparator sees.
@@ -200,8 +253,9 @@ Parameter                                              Value            Source
 ====================================================== ================ ==============
 CAL_EN rise to CAL_DONE (cal bench, three corners)     1.58 us          extracted core
 Limit of the specification                             2 us
+CAL_DONE rise to the RP filter switch opening          137 to 258 ns    schematic
 Least delay from a valid supply and IBIAS to CAL_EN    1 us             startup bench
-Settling of bias and feedback node after supply ramp   0.31 to 0.33 us  extracted core
+Settling of bias and feedback node after supply ramp   0.46 to 0.57 us  extracted core
 ====================================================== ================ ==============
 
 The core and its bias must be settled before the MSB is decided, because a
@@ -209,15 +263,16 @@ wrong MSB cannot be undone by the later bits. CAL_EN must therefore rise at
 least 1 us after VDD is within its range and IBIAS flows. The startup bench
 ramps the supply in 10 ns, brings IBIAS 200 ns later and raises CAL_EN 1 us
 after that. The calibration in that run ends at the same codes as from a
-settled start (29, 31 and 26 at tt, ss_cold and ff_hot), with 8.2, 7.9 and
-10.8 mV of offset.
+settled start (31, 32 and 30 at tt, ss_cold and ff_hot), with 3.8, 4.4 and
+1.2 mV of offset.
 
 5.3 Offset before and after calibration
 ---------------------------------------
 
 The plot below gives the output offset of each of the 20 mismatch samples
 before and after calibration at the three corners (cal bench of the sign-off
-run). The dotted line is the 25 mV limit.
+run). The dotted line is the 25 mV limit. The 60 samples end on codes 20 to
+38.
 
 .. image:: plots/offset_samples.png
 
@@ -231,31 +286,124 @@ line is the 12 dB limit.
 .. image:: plots/gain_frequency.png
 
 The return ratio T of the common-mode loop at tt, broken between FBO and FBI
-by Tian's double injection (loop deck of the same run), is shown below.
+by Tian's double injection (loop deck of the same run), is shown below. T is
+2.25 at low frequency and crosses unity near 140 MHz.
 
 .. image:: plots/loop_gain_phase.png
 
-7 Output common mode and supply
-===============================
+7 Output common mode, supply and temperature
+============================================
 
-The output common mode follows the load resistors and the tail current. It
-is 1.45 V at tt, 1.33 V at ss_cold and 1.58 V at ff_hot on the extracted
-core (ac bench). The supply power after calibration is 1.06 mW at tt (system
-bench). The figure is the macro's own VDD. sar_cal and the kit buffers that
-drive the code run from a separate logic supply in that bench and are not
-included.
+The output common mode sits near VDD - 0.35 V, the drop of the load
+resistors at the pair's current, and it moves with VDD. It is 1.45 V at tt,
+1.33 V at ss_cold and 1.57 V at ff_hot on the extracted core (ac bench). The
+supply power after calibration is 1.40 mW at tt (system bench). The figure is
+the macro's own VDD. sar_cal and the kit buffers that drive the code run
+from a separate logic supply in that bench and are not included. With IBIAS
+at zero the macro draws 0.03 to 0.54 uA (idle bench).
 
-8 Noise
-=======
+The supply reaches the output mostly through the feedback output. The tail
+reference holds it at the reference midpoint, and the replica of the two
+level shifts cancels the supply terms of the SRC follower. The supply
+rejection at 1 MHz, referred to the input, is 45.6, 56.9 and 46.0 dB at tt,
+ss_cold and ff_hot (supply bench).
+
+The offset after calibration drifts as follows when the supply or the
+temperature moves with the code held. The operating-point figures come from
+the drift bench (``signoff sim signoff/rusty_splitter.toml drift`` at the
+commit of section 13, extracted core), which holds every filter settled.
+The cal_supply figures come from the transient of the sign-off run, read
+110 to 160 ns after each supply step.
+
+=============================================== ========== ========== ==========
+Figure                                          tt         ss_cold    ff_hot
+=============================================== ========== ========== ==========
+Offset at the trimmed code, mV                  3.06       3.27       0.09
+Offset with VDD at 1.71 V (drift), mV           5.20                  4.97
+Offset with VDD at 1.89 V (drift), mV           1.13       -1.76
+Offset with VDD moved (cal_supply, worst), mV   6.15       8.46       4.75
+Offset at -40 C, trimmed at the corner, mV      6.52                  9.61
+Offset at 105 C, trimmed at the corner, mV      0.34       0.75
+=============================================== ========== ========== ==========
+
+At tt the offset moves by -0.023 mV per mV of VDD, against -0.78 mV per mV
+in the first release, and by +3.5 mV at -40 C and -2.7 mV at 105 C after a
+trim at 27 C, against -20 and +34 mV. A system that must hold the offset
+within a few millivolts over temperature should still calibrate at its
+working temperature.
+
+8 Noise and distortion
+======================
+
+8.1 Noise
+---------
 
 The input-referred noise at 1 MHz is an estimate from .noise of the core at
-its trimmed operating point with the comparator clock stopped, because
-ngspice has no periodic noise analysis. The 50 ohm source is noiseless in
-that bench, so the figure is the macro's own. It is 44.1 nV/rtHz at tt, 42.1
-at ss_cold and 46.5 at ff_hot, against the specification's stretch limit of
-8 nV/rtHz. Noise on FBI reaches the input with a gain near 1, and at tt the
-devices of fb_amp (the tail reference, the replica follower and sink, and
-the feedback tail) give 84 % of the output noise power.
+its trimmed operating point with the comparator clock stopped and CAL_DONE
+high, because ngspice has no periodic noise analysis. The 50 ohm source is
+noiseless in that bench, so the figure is the macro's own. It is
+30.1 nV/rtHz at tt, 27.7 at ss_cold and 32.6 at ff_hot, against the
+specification's stretch limit of 8 nV/rtHz (44.0, 42.1 and 46.5 in the first
+release). The five largest contributors at tt are given below (noise bench
+of the sign-off run).
+
+==== ============================================== ======== ============ ========
+Rank Device                                         Share    Input-       Flicker
+                                                    of power referred     share
+                                                             (nV/rtHz)
+==== ============================================== ======== ============ ========
+1    bias_mirror reference diode (gate IBIAS)       43.2 %   19.8         73 %
+2    feedback pair, RP side (fb_amp M4)             8.1 %    8.6          75 %
+3    feedback pair, FS side (fb_amp M3)             7.9 %    8.5          75 %
+4    bias_mirror RVBN, IBIAS to VBN                 6.6 %    7.7          0
+5    main pair IN device (main_pair M1)             5.0 %    6.7          48 %
+==== ============================================== ======== ============ ========
+
+The bench current's reference sets VBN, and the main tail turns its noise
+into a differential input through the tail loop. The filter on RP that
+quiets the DAC and the replica chain also removes the replica's share of
+that bias noise, which used to cancel it. The attempts made against the
+stretch row and what sets the noise are given in the design note
+core-noise-attempts.
+
+The output noise integrated from 1 kHz to 100 MHz is 1.15, 1.25 and
+1.04 mV rms at tt, ss_cold and ff_hot, so a 1 Vpp differential output has
+an SNR of 49.7, 49.0 and 50.7 dB over that band (noise bench).
+
+8.2 Distortion
+--------------
+
+HD2 and HD3 of a 10 MHz tone through 50 ohm, sized for 200 mVpp
+differential output, are taken on the extracted core from an FFT of 20
+whole periods after settling (tone bench). The table gives them at the three
+corners of the sign-off run.
+
+=============================================== ========== ========== ==========
+Figure                                          tt         ss_cold    ff_hot
+=============================================== ========== ========== ==========
+HD2 at 200 mVpp, dBc                            -37.3      -37.8      -36.4
+HD3 at 200 mVpp, dBc                            -64.6      -66.0      -62.5
+=============================================== ========== ========== ==========
+
+The table below gives the same figures at tt for larger outputs (``make
+tone-levels``, extracted core, commit of section 13).
+
+=============================================== ========== ========== ==========
+Output level                                    200 mVpp   400 mVpp   800 mVpp
+=============================================== ========== ========== ==========
+Output amplitude reached, mVpp                  199.6      396.9      773.8
+HD2, dBc                                        -37.3      -31.4      -26.0
+HD3, dBc                                        -64.6      -52.3      -39.1
+=============================================== ========== ========== ==========
+
+The gain falls by 1 dB at 1159 mVpp at the output (190 mVpp at the source),
+the output-referred 1 dB compression point. HD2 comes from tail sensing. The
+pair's square-law term appears on SRC at twice the signal frequency, and the
+loop returns it to FBI as a differential input, so HD2 sits 17 dB or more
+above that of the pair with its second gate held. The design note core-hd2
+gives the mechanism and the choices tried. HD2 stays above the
+specification's -50 dBc stretch figure, and HD3 meets it with 12 dB to
+spare at 200 mVpp.
 
 9 Behavioural model
 ===================
@@ -297,26 +445,29 @@ pair's outputs. gm_rl, cout and c_feed come from the held pair's response
 with the filter and comparator load, t0, f_loop, q_loop and f_loop2 from the
 return ratio at the FBO to FBI join, and ratio from the boost that the loop
 gives over the held pair at 1 MHz. vov comes from a DC sweep of the held
-pair, and offset0 and offset_step from operating points at eight codes. The
-fitted parameters are given below.
+pair, and offset0 and offset_step from operating points at five codes. The
+core is characterised at the code that nulls its output, found by a search
+that follows the direction in which the code moves the output, so a circuit
+slip that reverses the trim still leaves every fit defined. The fitted
+parameters are given below.
 
 =============================================== ========== ========== ========== =========
 Parameter                                       tt         ss_cold    ff_hot     Unit
 =============================================== ========== ========== ========== =========
-gm_rl, gain with the second gate held           4.795      6.002      3.807      V/V
-rl, output resistance a side                    2696       2942       2434       ohm
-cout, core capacitance a side                   36.9       36.5       37.5       fF
-c_feed, gate charge of the IN device into OUTN                                   fF
-ratio, gm of the IN device over the FBI device
-t0, loop gain at low frequency                  2.164      2.226      2.006
-f_loop, natural frequency of the pole pair                                       MHz
-q_loop, quality factor of the pole pair
-f_loop2, real pole of the loop gain                                              MHz
-vov, pair overdrive                             177.5      151.7      200.3      mV
+gm_rl, gain with the second gate held           4.473      5.632      3.528      V/V
+rl, output resistance a side                    2719       2969       2452       ohm
+cout, core capacitance a side                   37.6       39.5       36.5       fF
+c_feed, gate charge of the IN device into OUTN  288.7      310.5      269.7      fF
+ratio, gm of the IN device over the FBI device  0.900      0.908      0.887
+t0, loop gain at low frequency                  2.252      2.245      2.155
+f_loop, natural frequency of the pole pair      125.5      122.3      131.8      MHz
+q_loop, quality factor of the pole pair         0.509      0.508      0.502
+f_loop2, real pole of the loop gain             930        990        836        MHz
+vov, pair overdrive                             195.3      166.9      222.5      mV
 vocm, output common mode                        1.450      1.327      1.575      V
-offset0, output offset at code 0                418.0      560.8      292.2      mV
-offset_step, output offset per code             -13.35     -16.82     -10.26     mV
-idd, supply current                             547        507        593        uA
+offset0, output offset at code 0                207.1      270.8      151.5      mV
+offset_step, output offset per code             -6.40      -8.10      -4.92      mV
+idd, supply current                             737        680        805        uA
 =============================================== ========== ========== ========== =========
 
 The model and the transistors compare as follows at each corner.
@@ -324,23 +475,25 @@ The model and the transistors compare as follows at each corner.
 =============================================== ========== ========== ==========
 Figure                                          tt         ss_cold    ff_hot
 =============================================== ========== ========== ==========
-Conversion gain at 10 MHz, transistors, dB      17.648     19.482     15.716
-Conversion gain at 10 MHz, model, dB            17.619     19.459     15.662
-Gain error, dB (limit 0.5)                      0.029      0.023      0.054
--3 dB bandwidth, transistors, MHz               127.1      119.1      135.0
--3 dB bandwidth, model, MHz                     125.2      118.1      132.5
-Boost predicted by the model, dB                4.53       4.56       4.44
-HD3 at 200 mVpp and 10 MHz, model, dBc          -58.6      -59.5      -57.0
-Worst error of the loop fit below crossover, %  1.7        0.8        1.9
-Worst residual of the linear offset fit, mV     35.7       48.6       25.3
+Conversion gain at 10 MHz, transistors, dB      16.693     18.573     14.676
+Conversion gain at 10 MHz, model, dB            16.695     18.579     14.674
+Gain error, dB (limit 0.5)                      0.002      0.006      0.003
+-3 dB bandwidth, transistors, MHz               149.2      133.3      162.0
+-3 dB bandwidth, model, MHz                     147.8      135.9      157.1
+Boost, transistors / model, dB                  4.207      4.232      4.112
+                                                / 4.208    / 4.233    / 4.113
+HD3 at 200 mVpp and 10 MHz, model, dBc          -59.1      -60.0      -57.5
+Worst error of the loop fit below crossover, %  0.74       0.60       1.01
+Worst error of the held-pair fit, %             0.80       0.82       0.75
+Worst residual of the linear offset fit, mV     5.9        8.7        3.9
 =============================================== ========== ========== ==========
 
 The transistors' output offset against code is not exactly linear, and the
-model's straight line, fitted at eight codes from 0 to 63, is up to 49 mV
-off it at one of them. The model's input draws no
-current and the 50 ohm source sees no input capacitance. The bandwidths in
-the table come from the model bench's own transistor and model runs. The ac
-bench, with its own deck, gives 126.7 MHz at tt.
+model's straight line, fitted at five codes from 0 to 63, is up to 8.7 mV
+off it at one of them. The model's input draws no current and the 50 ohm
+source sees no input capacitance. The bandwidths in the table come from the
+model bench's own transistor and model runs. The ac bench, with its own
+deck, gives 148.8 MHz at tt.
 
 10 Logic
 ========
@@ -404,23 +557,31 @@ holds the same list with its reasons.
 ================================== ===========================================================
 Row                                Figure
 ================================== ===========================================================
-Input noise at 1 MHz (stretch)     42.1 to 46.5 nV/rtHz against 8, from .noise (section 8)
+Input noise at 1 MHz (stretch)     27.7 to 32.6 nV/rtHz against 8, from .noise (section 8.1)
+HD2 at 200 mVpp (own, stretch)     -36.4 to -37.8 dBc against -50, on transistors (section 8.2)
 ================================== ===========================================================
 
-Every binding row of the specification and every row of the project's own
-is met at every corner it lists.
+Every binding row of the specification and every binding row of the
+project's own is met at every corner it lists.
 
 12 Layout
 =========
 
-balun_core (main_pair and fb_amp) is drawn by a Magic script with the kit's
-device generators. The main pair is common-centroid with its replica, the
-tail units lie in one array, each follower has its own n-well, the feedback
-pair is ABBA, and the resistor groups are interleaved with dummies inside
-guard rings. The core covers 4986.5 um2 and its extracted wiring adds
-459.4 fF. The separate sign-off of the drawn core (DRC in KLayout and Magic,
-LVS, extraction and the core_gain row) passes. bias_mirror, rdac6,
-cal_filter and strongarm are not drawn yet.
+balun_core (main_pair, fb_replica and fb_amp) is drawn by a Magic script
+with the kit's device generators and kit cells for its three inverters. The
+main pair's row places the replica follower M7 on its own diffusion at the
+centre, with M2 and then M1 mirrored on each side and two VSS dummy fingers
+at each end, so the centroids of M1, M2 and M7 coincide. The tail units lie
+in one array with the replica's sink units inside it, each follower has its
+own n-well, the feedback pair is ABBA ABBA, MR sits between the two tail
+copies in a common-centroid pair of rows, and the resistor groups are
+interleaved with dummies inside guard rings. The filter resistors lie in two
+bands, the VBP filter's over an n-well on VDD, and the MIM capacitors sit
+over devices. The core covers 16196 um2 (128.0 um by 126.6 um) and its
+extracted wiring adds 1543 fF, of which FBI carries 7.6 fF. The separate
+sign-off of the drawn core (DRC in KLayout and Magic, LVS, extraction and
+the core_gain row, 17.20, 19.22 and 15.06 dB at tt, ss_cold and ff_hot)
+passes. bias_mirror, rdac6, cal_filter and strongarm are not drawn yet.
 
 .. image:: plots/balun_core_layout.png
 
@@ -433,11 +594,15 @@ signoff 1.6c on 2026-12-24.
 =============================================== =========== ===================================
 Run                                             Commit      Last line
 =============================================== =========== ===================================
-``signoff run signoff/rusty_splitter.toml``     914d7d8     SIGNOFF PASS rusty_splitter
-``signoff run signoff/balun_core.toml``         914d7d8     SIGNOFF PASS balun_core
-``make plots`` on the first run                 914d7d8     the four plots of this datasheet
+``signoff run signoff/rusty_splitter.toml``     393ee45     SIGNOFF PASS rusty_splitter
+``signoff run signoff/balun_core.toml``         a8e7922     SIGNOFF PASS balun_core
+``signoff sim ... ac --schematic``, ``drift``   393ee45     printed figures
+``make tone-levels``                            3496804     printed table
+``make plots`` on the first run                 393ee45     the four plots of this datasheet
 =============================================== =========== ===================================
 
 The figures were read from each run's printed log and its spec/values.csv.
 The plots of sections 5 and 6 rerun the ac and loop decks of the first run
 with their curves written out, and read its cal waveform and values.
+balun_core, and everything that the make tone-levels run simulates, is the
+same at the three commits.
