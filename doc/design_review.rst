@@ -198,3 +198,76 @@ belongs to the logic bench around the model and is entered with it.
        914d7d8) gives all 12 codes and flags with failures 0, and the logic
        fault comp_clk_with_code is caught by the logic_bench row in the
        same run (failures 75 in a patched copy run with ``signoff sim``).
+
+4 Findings on the second release
+================================
+
+The plan for a quiet, supply-stable feedback path was reviewed against the
+project as built, by hand calculation and short operating-point and .ac runs
+from copies of the sign-off decks. The findings below belong to this step;
+T3, T4, T5, T7 and T8 belong to the gain step and the tracking of a later
+step and are entered with them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - A tail reference with the slope 1/RF but a VGS intercept (RF
+       copies into a diode) puts FBO near VGS, 0.64 V at tt. VDAC then
+       moved FB only between 0.27 and 0.84 V, the search ended at code 63
+       with 622 to 773 mV of offset, and a re-centred version gained 0 to
+       6 dB of supply rejection, not 20.
+     - serious
+     - One copy of RF runs from VDD to X, which an amplifier holds at the
+       midpoint of VREFH and VREFL, and the tail is two copies of the
+       device that sinks it, so FBO rests at X whatever the supply. The
+       replica's supply terms reach RP at 1 MHz through 0.2 pF, and the
+       SRC follower's bias is filtered against VDD.
+     - ``signoff run signoff/rusty_splitter.toml`` (signoff 1.6c,
+       2026-12-24, commit 393ee45): psrr 45.6, 56.9 and 46.0 dB at tt,
+       ss_cold and ff_hot; trim codes 30 to 32 at the corners and 20 to
+       38 over 60 samples; ``make crossings`` codes 30 to 32 at every
+       crossing (doc/crossings.rst, which keeps three psrr misses with
+       their reason)
+   * - T2
+     - FBI is driven through RF. At slow and hot on the extracted core,
+       20, 30, 60 and 100 fF added on FBI took the bandwidth from 103.2 to
+       99.9, 98.3, 93.5 and 87.6 MHz, and a larger FBI-side device 64/1
+       gave 78.6 MHz.
+     - serious
+     - Only the IN-side device grows (72/1.78 against 32/0.5); FBI's
+       device, its wiring and the join carry 7.6 fF from the extraction
+       and 3.25 fF from the top-level wire estimate, against 15 fF.
+     - the same run: bandwidth 148.8, 132.9 and 161.7 MHz; ``make
+       crossings``: 109 MHz at slow_hot and at typical_hot_high_passives,
+       the least of the eight crossings; FBI's capacitance read from
+       build/extracted/balun_core.spice
+   * - T6
+     - The noise budget did not close: four times the IN device's area
+       left 8.4 nV/rtHz from it, rdac6 gave 9.8 nV/rtHz, and a VDAC
+       filter that cuts 1 MHz (0.8 us) conflicts with the 100 ns trials.
+     - moderate
+     - Eight times the area on the IN device; a 13 us filter on RP whose
+       resistor a kit pfet bypasses until 137 to 258 ns after CAL_DONE,
+       with a dummy that takes back its charge; the offset is read 500 to
+       600 ns after CAL_DONE, with the filters closed.
+     - the same run: offset after calibration at most 7.8 mV over 60
+       samples, read after the switch opens; noise 30.1, 27.7 and
+       32.6 nV/rtHz (stretch, unmet, with its attempts in the design note
+       core-noise-attempts)
+   * - T9
+     - Moving VDD by 5 % either way takes ss_cold to 1.62 V and ff_hot to
+       1.985 V, outside the specified range, where the follower's source
+       had 121 mV at ss_cold.
+     - moderate
+     - The supply moves only within 1.71 to 1.89 V: to both ends at tt, up
+       at ss_cold and down at ff_hot (cal_supply bench).
+     - the same run: offset_supply 6.15, 8.46 and 4.75 mV at tt, ss_cold
+       and ff_hot; the drift bench (``signoff sim`` at the same commit)
+       gives -0.023 mV per mV of VDD at tt against -0.78 before
