@@ -11,7 +11,7 @@ XSCHEMRC   := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 
 LEAVES     := main_pair fb_amp fb_replica bias_mirror rdac6 cal_filter strongarm
 NETLISTS   := $(LEAVES:%=build/netlists/%.spice) build/netlists/balun_core.spice
-BENCHES    := ac loop startup cal system noise comparator dac tone supply idle
+BENCHES    := ac loop startup cal cal_supply system noise comparator dac tone supply idle drift
 
 .PHONY: all netlists rtl model deps check main signoff pending clean layout layout-plot crossings $(BENCHES)
 

@@ -9,7 +9,10 @@ drives the other gate. The differential input then grows by (1+2T)/(1+T) and
 the common mode falls by 1/(1+T), where T is the loop gain. A 6-bit R-string
 DAC trims the output offset through a replica level-shift chain, and the
 SystemVerilog SAR `sar_cal` sets its code at every start-up from a StrongARM
-comparator that reads the RC-filtered output.
+comparator that reads the RC-filtered output. The feedback amplifier's tail
+is referenced to the midpoint of VREFH and VREFL, so its output and the
+calibrated offset do not move with the supply, and once calibration is done
+filters quiet the replica chain and the follower bias.
 
 ```
  IN (50 ohm, 1.2 V) --> main_pair ------------------> OUTP, OUTN --> 250 fF each
@@ -17,7 +20,7 @@ comparator that reads the RC-filtered output.
                     SRC v      | FBO (joined at top)      +--> cal_filter --> strongarm
                         fb_amp: SRC follower -> feedback pair                  |  ^ COMP_CLK
                                                 ^ second gate        DECISION v  |
- VREFH, VREFL --> rdac6 -- VDAC --> NMOS replica -> PMOS replica         sar_cal --+--> done, sat
+ VREFH, VREFL --> rdac6 -- VDAC --> NMOS replica -> PMOS replica -> filter sar_cal --+--> done, sat
                     ^                                                    |  ^
                     +------------------- D5..D0 ---------------------------+  clk, rst_n, cal_en
  IBIAS --> bias_mirror --> VBN, VBC, VBP to every tail and follower source
@@ -27,31 +30,31 @@ comparator that reads the RC-filtered output.
 
 The table below gives each row of the specification from the sign-off run
 `signoff run signoff/rusty_splitter.toml` (signoff 1.6c) of 2026-12-24 at
-commit 914d7d8, which ends SIGNOFF PASS. balun_core is simulated from its
-layout: Magic extracts layout/balun_core.tcl's drawing with its wiring capacitance, and every bench
-that holds the core includes that netlist. The blocks not yet drawn
-(bias_mirror, rdac6, cal_filter, strongarm and the logic's standard cells)
-are simulated from their schematics, so the sign-off table labels these mixed
-decks "on the schematic". The Netlist column says which the figure depends
-on. Offset rows hold 20 mismatch samples at each corner, and the worst sample
-is given.
+commit 393ee45, which ends SIGNOFF PASS. balun_core is simulated from its
+layout: Magic extracts layout/balun_core.tcl's drawing with its wiring
+capacitance, and every bench that holds the core includes that netlist. The
+blocks not yet drawn (bias_mirror, rdac6, cal_filter, strongarm and the
+logic's standard cells) are simulated from their schematics, so the sign-off
+table labels these mixed decks "on the schematic". The Netlist column says
+which the figure depends on. Offset rows hold 20 mismatch samples at each
+corner, and the worst sample is given.
 
 | Row | Limit | tt | ss_cold | ff_hot | Netlist | Status |
 |---|---|---|---|---|---|---|
-| Conversion gain at 10 MHz (ac), dB | 12 min | 17.65 | 19.48 | 15.72 | extracted core | met |
-| Gain boost over the held pair (ac), dB | 3 min | 4.57 | 4.60 | 4.51 | extracted core | met |
-| -3 dB bandwidth (ac), MHz | 100 min | 126.7 | 118.7 | 134.6 | extracted core | met |
-| Phase of OUTP against OUTN at 50 MHz (ac), deg | 180 +- 5 | 178.7 | 178.7 | 178.6 | extracted core | met |
-| Phase margin of the tail loop (loop), deg | 45 min | 102.6 | 101.0 | 106.1 | extracted core | met |
-| Settling after the supply ramp (startup), us | 1 max | 0.317 | 0.333 | 0.306 | extracted core | met |
-| Offset after calibration, worst of 20 samples (cal), mV | 25 max | 12.8 | 17.1 | 10.1 | extracted core | met |
-| Offset before calibration, worst of 20 samples (cal), mV | reported | 83.3 | 72.1 | 92.5 | extracted core | reported |
+| Conversion gain at 10 MHz (ac), dB | 12 min | 16.69 | 18.57 | 14.68 | extracted core | met |
+| Gain boost over the held pair (ac), dB | 3 min | 4.21 | 4.23 | 4.11 | extracted core | met |
+| -3 dB bandwidth (ac), MHz | 100 min | 148.8 | 132.9 | 161.7 | extracted core | met |
+| Phase of OUTP against OUTN at 50 MHz (ac), deg | 180 +- 5 | 181.6 | 181.1 | 181.9 | extracted core | met |
+| Phase margin of the tail loop (loop), deg | 45 min | 74.6 | 75.5 | 77.0 | extracted core | met |
+| Settling after the supply ramp (startup), us | 1 max | 0.456 | 0.496 | 0.572 | extracted core | met |
+| Offset after calibration, worst of 20 samples (cal), mV | 25 max | 7.69 | 7.81 | 5.98 | extracted core | met |
+| Offset before calibration, worst of 20 samples (cal), mV | reported | 42.1 | 44.0 | 40.2 | extracted core | reported |
 | Calibration time (cal), us | 2 max | 1.58 | 1.58 | 1.58 | extracted core | met |
-| Whole circuit, gain of a 10 MHz tone (system), dB | 12 min | 17.64 | 19.47 | 15.71 | extracted core | met |
-| Supply power after calibration (system), mW | 2 max at tt | 1.06 | | | extracted core | met |
-| Input-referred noise at 1 MHz (noise, stretch), nV/rtHz | 8 max | 44.1 | 42.1 | 46.5 | extracted core | missed |
-| Model against transistors, gain at 10 MHz (model), dB | 0.5 max | 0.029 | 0.023 | 0.054 | model, extracted core | met |
-| HD3 at 200 mVpp, 10 MHz (model, stretch), dBc | -50 max | -58.6 | -59.5 | -57.0 | model | met |
+| Whole circuit, gain of a 10 MHz tone (system), dB | 12 min | 16.68 | 18.56 | 14.67 | extracted core | met |
+| Supply power after calibration (system), mW | 2 max at tt | 1.40 | | | extracted core | met |
+| Input-referred noise at 1 MHz (noise, stretch), nV/rtHz | 8 max | 30.1 | 27.7 | 32.6 | extracted core | missed |
+| Model against transistors, gain at 10 MHz (model), dB | 0.5 max | 0.002 | 0.006 | 0.003 | model, extracted core | met |
+| HD3 at 200 mVpp, 10 MHz (model, stretch), dBc | -50 max | -59.1 | -60.0 | -57.5 | model | met |
 | Logic bench around the model (logic), failures | 0 max | 0 | | | model and RTL | met |
 | Unknown outputs after reset in Icarus (reset) | 0 max | 0 | | | RTL | met |
 | Routing violations in the stock OpenROAD flow (flow) | 0 max | 0 | | | sky130hd | met |
@@ -62,43 +65,58 @@ The project's own rows, from the same run:
 
 | Row | Limit | tt | ss_cold | ff_hot | Netlist |
 |---|---|---|---|---|---|
-| Comparator input-referred offset, larger of mean +- 3 sigma of 20 samples, mV | 3.5 max | 2.45 | 2.15 | 3.07 | schematic (strongarm) |
-| Comparator input at each clock edge, worst of 20 samples, mV | 1 max | 0.20 | 0.63 | 0.08 | extracted core |
-| Least headroom of the main tail, SRC follower and feedback pair and tail, mV | 0 min | 56.7 | 68.5 | 38.1 | extracted core |
+| Comparator offset, mean - 3 sigma and mean + 3 sigma of 20 samples, the larger, mV | -3.5 to 3.5 | 2.45 | 2.16 | -3.07 | schematic (strongarm) |
+| Comparator input at each clock edge, worst of 20 samples, mV | 1 max | 0.16 | 0.42 | 0.09 | extracted core |
+| Least headroom of the main tail, SRC follower and feedback pair and tail, mV | 0 min | 56.8 | 68.7 | 38.2 | extracted core |
 | rdac6 steps at or below zero | 0 max | 0 | 0 | 0 | schematic (rdac6) |
-| rdac6 largest DNL, LSB | 0.5 max | 1.0e-5 | 8.4e-6 | 1.3e-4 | schematic (rdac6) |
-| Output offset per code, fitted by the model bench, mV | -20.5 to -2.94 | -13.35 | -16.82 | -10.26 | extracted core |
+| rdac6 largest DNL, LSB | 0.5 max | 1.9e-5 | 1.8e-5 | 2.7e-4 | schematic (rdac6) |
+| Output offset per code, fitted by the model bench, mV | -20.5 to -2.94 | -6.40 | -8.10 | -4.92 | extracted core |
+| Supply rejection at 1 MHz, input-referred (supply), dB | 40 min | 45.6 | 56.9 | 46.0 | extracted core |
+| Offset with VDD moved to the ends of 1.71 to 1.89 V, code held (cal_supply), mV | 25 max | 6.15 | 8.46 | 4.75 | extracted core |
+| Macro current with IBIAS at zero (idle), uA | 5 max | 0.048 | 0.54 | 0.027 | extracted core |
+| HD3 at 200 mVpp, 10 MHz (tone), dBc | -50 max | -64.6 | -66.0 | -62.5 | extracted core |
+| HD2 at 200 mVpp, 10 MHz (tone, stretch), dBc | -50 max | -37.3 | -37.8 | -36.4 | extracted core |
 
 The logic, reset and flow benches have no corner of the analog kind: the
 logic bench runs sar_cal in d_cosim around the Verilog-A model, and the flow
 times sar_cal at its own slow (ss, -40 C, 1.60 V) and fast (ff, 100 C,
-1.95 V) libraries. doc/datasheet.rst gives the model's fitted parameters at
-each corner, the logic cases and the calibration timing, with plots drawn
-by doc/plots/plot_datasheet.py from the same run. The four planted faults
-are caught in that run: short_feedback_load by the boost row,
-swapped_string_references by the trim step row, comp_clk_with_code by the
-logic bench, and pair_drain_on_other_output by LVS in the core's own run.
+1.95 V) libraries. doc/datasheet.rst gives the noise contributors, the
+offset against supply and temperature, the distortion at larger levels, the
+requirements on VREFH and VREFL, the model's fitted parameters, the logic
+cases and the calibration timing, with plots drawn by
+doc/plots/plot_datasheet.py from the same run. The four planted faults are
+caught in that run and in the core's own: short_feedback_load by the boost
+row, swapped_string_references by the trim step row, comp_clk_with_code by
+the logic bench, and pair_drain_on_other_output by LVS.
 
 signoff/pending lists every row and part not met or not built, with its
-reason; only the noise row, a stretch row, stays there. doc/crossings.rst
-gives the block benches at the eight crossings of the specification's
-ranges on the extracted core; every figure there meets its limit, the least
-bandwidth being 104.1 MHz at ss, 1.71 V, 105 C with high resistors.
+reason: the noise row and the own HD2 row, both stretch rows, and the
+supply rejection at three crossings. doc/crossings.rst gives the block
+benches at the eight crossings of the specification's ranges on the
+extracted core. The least bandwidth there is 109 MHz, every trim code lies
+between 30 and 32, and the only misses are the supply rejection at sf_cold,
+slow_hot and fast_high_passives, kept with their reason.
 
 ### Drawn core
 
 ![balun_core as drawn](doc/plots/balun_core_layout.png)
 
-balun_core (main_pair and fb_amp) is drawn by layout/balun_core.tcl with the
-kit's device generators: the main pair common-centroid with its replica, the
-tail units in one array, the followers each in their own n-well, the
-feedback pair ABBA, the resistor groups interleaved with dummies, and guard
-rings round each group. The run `signoff run signoff/balun_core.toml`
-(signoff 1.6c, 2026-12-24, commit 914d7d8) ends SIGNOFF PASS: DRC in KLayout
-and Magic, LVS, extraction, and core_gain of 18.12, 20.10 and 16.04 dB at
-tt, ss_cold and ff_hot on the extraction; its planted layout fault is caught
-by LVS. The core's area is 4986.5 um^2 (balun_core.area_um2) and its
-extracted wiring capacitance 459.4 fF (balun_core.wiring_fF).
+balun_core (main_pair, fb_replica and fb_amp) is drawn by
+layout/balun_core.tcl with the kit's device generators and kit inverter
+cells. The main pair's row places the replica follower M7 at its centre,
+between mirrored halves of M2 and M1, with two VSS dummy fingers at each
+end, so the centroids of M1, M2 and M7 coincide. The tail units lie in one
+array, the followers each in their own n-well, the feedback pair ABBA ABBA,
+the reference device between the two tail copies, the resistor groups
+interleaved with dummies, and guard rings round each group. The filter
+resistors lie in two bands, one over an n-well on VDD, and the MIM
+capacitors sit over devices. The run `signoff run signoff/balun_core.toml`
+(signoff 1.6c, 2026-12-24, commit a8e7922, the same core as commit
+393ee45) ends SIGNOFF PASS: DRC in KLayout and Magic, LVS, extraction, and
+core_gain of 17.20, 19.22 and 15.06 dB at tt, ss_cold and ff_hot on the
+extraction; its planted layout fault is caught by LVS. The core's area is
+16196 um^2 (balun_core.area_um2) and its extracted wiring capacitance
+1543 fF (balun_core.wiring_fF), of which FBI carries 7.6 fF.
 
 ## Set-up and use
 
@@ -122,8 +140,8 @@ code, and the RTL testbench of sar_cal.
 
     make check
 
-`make ac CORNER=ss_cold` (and loop, startup, cal, system, noise, comparator,
-dac) runs one bench at one corner, and `signoff sim
+`make ac CORNER=ss_cold` (and loop, startup, cal, cal_supply, system, noise,
+supply, idle, tone, drift, comparator, dac) runs one bench at one corner, and `signoff sim
 signoff/rusty_splitter.toml model --corner ss_cold` runs the model bench.
 `make model` compiles model/rusty_splitter.va with OpenVAF into
 build/model/, `make logic` runs the logic bench, `make reset-test` the
@@ -132,6 +150,8 @@ flow into build/flow. `make layout` draws balun_core into
 build/layout/balun_core.gds, and `make layout-plot` redraws
 doc/plots/balun_core_layout.png from it. `make plots` redraws the
 datasheet's curves from the last sign-off run in build/signoff.
+`make tone-levels` runs the tone bench at output levels from 20 mVpp to
+1.4 Vpp and prints HD2, HD3 and the 1 dB compression point, outside CI.
 `make crossings` runs the block benches at the crossings of the ranges,
 outside CI, and writes doc/crossings.rst (`CROSSINGS_ARGS="--cores 0-5
 --jobs 6"` spreads the runs over six cores). `.ci/run` builds from scratch,
