@@ -225,9 +225,12 @@ nbalun  vdd 0 in outp outn d5 d4 d3 d2 d1 d0                     balun
 + vcm_in={{vcm}} vocm={vocm:.6g} offset0={offset0:.6g} offset_step={offset_step:.6g}
 + idd={idd:.6g}
 
+* ---------------------------------------------------------------- comparator
+ncmp    vdd 0 outp outn decision                                comparator
+.model comparator cal_comparator
+
 * ---------------------------------------------------------------- load
-xfilter outp outn fp fn 0                                       cal_filter
-xcmp    vdd 0 fp fn comp_clk decision                           strongarm
+* The sampler alone, as a user loads the view.
 Coutp   outp 0 {{cload}}
 Coutn   outn 0 {{cload}}
 
