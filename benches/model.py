@@ -44,6 +44,8 @@ BOUNDS = {
     "offset0_mv":     (-1500, 1500),
     "offset_step_mv": (-100, 100),
     "idd_ua":         (1, 10e3),
+    "r_sense_kohm":   (0.1, 1000),
+    "c_sense_ff":     (1, 10e3),
 }
 
 # ---------------------------------------------------------------- decks
@@ -127,7 +129,8 @@ op
 let vocm = (v(outp) + v(outn)) / 2
 let idd = -i(vddcore)
 let fb_hold_error = v(fb_held) - v(fb)
-print vocm idd fb_hold_error
+let cload = @cloadp[capacitance]
+print vocm idd fb_hold_error cload
 
 * gain of both copies
 ac dec 40 1e5 2e9
@@ -223,11 +226,11 @@ nbalun  vdd 0 in outp outn d5 d4 d3 d2 d1 d0                     balun
 + gm_rl={gm_rl:.6g} rl={rl:.6g} cout={cout:.6g} c_feed={c_feed:.6g} ratio={ratio:.6g}
 + t0={t0:.6g} f_loop={f_loop:.6g} q_loop={q_loop:.6g} f_loop2={f_loop2:.6g} vov={vov:.6g}
 + vcm_in={{vcm}} vocm={vocm:.6g} offset0={offset0:.6g} offset_step={offset_step:.6g}
-+ idd={idd:.6g}
++ idd={idd:.6g} r_sense={r_sense:.6g} c_sense={c_sense:.6g}
 
 * ---------------------------------------------------------------- comparator
 ncmp    vdd 0 outp outn decision                                comparator
-.model comparator cal_comparator
+.model comparator cal_comparator tau={tau:.6g}
 
 * ---------------------------------------------------------------- load
 * The sampler alone, as a user loads the view.
@@ -329,7 +332,7 @@ def differential(table, positive, negative):
 # ---------------------------------------------------------------- steps
 
 def measure_core(folder, preamble):
-    needed = ["code", "trim_residue_mv", "vocm", "idd", "fb_hold_error"]
+    needed = ["code", "trim_residue_mv", "vocm", "idd", "fb_hold_error", "cload"]
     needed += [f"offset_code_{code}" for code in OFFSET_CODES]
     log = run_deck(folder, "model_core", CORE_DECK.format(
         preamble=preamble, lib=LIB, sweep=SWEEP_V, sweep_step=SWEEP_STEP_V,
@@ -356,6 +359,12 @@ def measure_core(folder, preamble):
     injected = differential(output, "v(outp_held)", "v(outn_held)")
     load_admittance = -load["i(vloadp)"] + load["i(vloadn)"]
 
+    # the load alone holds the sampler beside cal_filter and the comparator
+    if not 0 < figures["cload"] < 1e-9:
+        raise FitError(f"sampler load of {figures['cload']:.3g} F")
+    sense = load_admittance - 2j * math.pi * frequency * figures["cload"]
+    r_sense, c_sense, sense_error = fit.fit_sense(frequency, sense)
+
     rl = fit.output_resistance(frequency, injected, load_admittance)
     gm_rl, cout, c_feed, held_error = fit.fit_held(frequency, held, load_admittance, rl)
     vid = transfer["v(in_held)"].real - transfer["v(fb_held)"].real
@@ -380,6 +389,9 @@ def measure_core(folder, preamble):
         "cout": cout,
         "c_feed": c_feed,
         "held_fit_error": held_error,
+        "r_sense": r_sense,
+        "c_sense": c_sense,
+        "sense_fit_error": sense_error,
         "vov": vov,
         "tanh_gm_rl": tanh_gm_rl,
         "tanh_fit_error": tanh_error,
@@ -418,7 +430,7 @@ def simulate_model(folder, preamble, code, parameters):
     log = run_deck(folder, "model_fitted", MODEL_DECK.format(
         preamble=preamble, code_lines=code_lines(code), tone=f"{TONE_HZ:g}",
         pp=f"{OUTPUT_PP:g}", peak=f"{OUTPUT_PP / 2:g}", step=f"{step:.6g}", stop=f"{stop:.6g}",
-        **parameters))
+        tau=parameters["r_sense"] * parameters["c_sense"], **parameters))
     fit.read_figures(log, ["residue", "amplitude"])
 
     gain = fit.read_table(folder / "model_fitted_gain.txt", ["frequency", "v(outp)", "v(outn)"])
@@ -462,6 +474,8 @@ def main():
         "offset0_mv":     1e3 * core["offset0"],
         "offset_step_mv": 1e3 * core["offset_step"],
         "idd_ua":         1e6 * core["idd"],
+        "r_sense_kohm":   1e-3 * core["r_sense"],
+        "c_sense_ff":     1e15 * core["c_sense"],
     }
     for name, (low, high) in BOUNDS.items():
         fit.check(name, figures[name], low, high)
@@ -474,6 +488,7 @@ def main():
         "vov": core["vov"],
         "vocm": core["vocm"], "offset0": core["offset0"],
         "offset_step": core["offset_step"], "idd": core["idd"],
+        "r_sense": core["r_sense"], "c_sense": core["c_sense"],
     }
     model = simulate_model(folder, preamble, core["code"], parameters)
 
@@ -487,6 +502,7 @@ def main():
         "trim_residue_mv":       core["trim_residue_mv"],
         "offset_fit_residual_mv": 1e3 * core["offset_worst"],
         "held_fit_error_pct":    100 * core["held_fit_error"],
+        "sense_fit_error_pct":   100 * core["sense_fit_error"],
         "tanh_gm_rl":            core["tanh_gm_rl"],
         "tanh_fit_error_mv":     1e3 * core["tanh_fit_error"],
         "loop_fit_error_pct":    100 * loop["loop_fit_error"],

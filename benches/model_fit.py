@@ -185,6 +185,39 @@ def output_resistance(frequency, injected, load_admittance, top=1e6):
     return 1 / float(np.mean(core.real))
 
 
+def sense_admittance(frequency, r_sense, c_sense):
+    s = 2j * math.pi * np.asarray(frequency)
+    return s * c_sense / (1 + s * r_sense * c_sense)
+
+
+def fit_sense(frequency, admittance, top=50e6):
+    """r_sense and c_sense of s c_sense / (1 + s r_sense c_sense), the one
+    side of cal_filter and the comparator's input seen from an output.
+    Multiplied out and divided by Y, the form is linear in c_sense and
+    r_sense c_sense, and each point counts by its relative error. The band
+    stops near three times the filter's corner, because above it the
+    resistor's own capacitance at the output end, about 1 fF, takes over
+    the small remaining susceptance."""
+    band = frequency <= top
+    if band.sum() < 5:
+        raise FitError(f"fewer than five load points below {top:g} Hz")
+    measured = admittance[band]
+    if not np.all(np.isfinite(measured)) or np.any(measured == 0):
+        raise FitError("the load admittance is zero or not finite")
+    s = 2j * math.pi * frequency[band]
+    columns = [s / measured, -s]
+    matrix = np.vstack([np.concatenate([column.real, column.imag]) for column in columns]).T
+    target = np.ones(measured.size)
+    solution, *_ = np.linalg.lstsq(matrix, np.concatenate([target, 0 * target]), rcond=None)
+    c_sense, time_constant = solution
+    if c_sense <= 0 or time_constant <= 0:
+        raise FitError(f"the load fits no series RC (c {c_sense:.3g} F, tau {time_constant:.3g} s)")
+    r_sense = time_constant / c_sense
+    fitted = sense_admittance(frequency[band], r_sense, c_sense)
+    worst = float(np.max(np.abs(fitted / measured - 1)))
+    return r_sense, c_sense, worst
+
+
 def held_response(frequency, gm_rl, rl, cout, c_feed, load_admittance):
     s = 2j * math.pi * np.asarray(frequency)
     return (gm_rl - s * rl * c_feed) / (1 + rl * load_admittance + s * rl * cout)
