@@ -153,7 +153,7 @@ Calibration time (cal), us                      2 max       1.576   1.576   1.57
 Whole circuit, 10 MHz tone (system), dB         12 min      14.67   16.68   18.56   extracted core
 Supply power after calibration (system), mW     2 max at tt         1.40            extracted core
 Input noise at 1 MHz (noise, stretch), nV/rtHz  8 max       27.7    30.1    32.6    extracted core
-Model against transistors at 10 MHz (model), dB 0.5 max     0.0022  0.0022  0.0059  model
+Model against transistors at 10 MHz (model), dB 0.5 max     0.0024  0.0026  0.0066  model
 HD3, 200 mVpp at 10 MHz (model, stretch), dBc   -50 max     -60.0   -59.1   -57.5   model
 Logic bench failures (logic)                    0 max               0               model and RTL
 Unknown outputs after reset (reset)             0 max               0               RTL
@@ -207,7 +207,7 @@ the 25 mV offset limit, and at least 2.94 mV lets the 63 steps span the
 The bandwidth on the extracted core is 148.8, 132.9 and 161.7 MHz at tt,
 ss_cold and ff_hot, against 163.5, 144.9 and 180.0 MHz for the same ac
 bench on the schematic (``signoff sim signoff/rusty_splitter.toml ac
---schematic`` at the commit of section 13). Extraction therefore costs 9.0,
+--schematic`` at commit 393ee45). Extraction therefore costs 9.0,
 8.2 and 10.2 % of the bandwidth, most of it in the FBO to FBI wiring and on
 the outputs.
 
@@ -310,8 +310,8 @@ ss_cold and ff_hot (supply bench).
 
 The offset after calibration drifts as follows when the supply or the
 temperature moves with the code held. The operating-point figures come from
-the drift bench (``signoff sim signoff/rusty_splitter.toml drift`` at the
-commit of section 13, extracted core), which holds every filter settled.
+the drift bench (``signoff sim signoff/rusty_splitter.toml drift`` at
+commit 393ee45, extracted core), which holds every filter settled.
 The cal_supply figures come from the transient of the sign-off run, read
 110 to 160 ns after each supply step.
 
@@ -386,7 +386,7 @@ HD3 at 200 mVpp, dBc                            -64.6      -66.0      -62.5
 =============================================== ========== ========== ==========
 
 The table below gives the same figures at tt for larger outputs (``make
-tone-levels``, extracted core, commit of section 13).
+tone-levels``, extracted core, commit 3496804).
 
 =============================================== ========== ========== ==========
 Output level                                    200 mVpp   400 mVpp   800 mVpp
@@ -415,11 +415,14 @@ devices differ (the IN device has eight times the gate area of the FBI
 device), so SRC is modelled as the transconductance-weighted mean of the two
 gates, and the feedback amplifier drives FBI from it with the loop gain T.
 SRC and FBO give T two poles close together, which are written as one pole
-pair, and the followers give it a third. Each output is a resistor and a
-capacitance into the user's load, the gate charge of the IN device reaches
-OUTN directly, and the output offset is linear in the code. A second module,
-cal_comparator, stands for cal_filter and the comparator's decision and
-leaves the latching to the testbench.
+pair, and the followers give it a third. Each output is the core's output
+resistance and capacitance, and carries a series resistor and capacitor that
+stand for cal_filter and the comparator's input inside the macro, so the
+user hangs only the sampler on OUTP and OUTN. The gate charge of the IN
+device reaches OUTN directly, and the output offset is linear in the code.
+A second module, cal_comparator, stands for the filter's pole and the
+comparator's decision, senses OUTP and OUTN without drawing current, and
+leaves the latching to the testbench. Its tau must be r_sense c_sense.
 
 With vIN and vFBI taken from their bias levels and s = j 2 pi f, the model
 solves the equations below. For a symmetric pair (ratio = 1) the pair sees
@@ -435,7 +438,8 @@ solves the equations below. For a symmetric pair (ratio = 1) the pair sees
    offset = offset0 + offset_step code
 
 Here wl = 2 pi f_loop and wl2 = 2 pi f_loop2. Half of id leaves OUTN and half
-enters OUTP, and each output also carries rl to vocm and cout to VSS.
+enters OUTP, and each output also carries rl to vocm, cout to VSS, and
+r_sense in series with c_sense to VSS.
 
 The model bench fits the parameters at each corner from simulations of the
 extracted core, rdac6, bias_mirror, cal_filter and strongarm made in the
@@ -444,12 +448,15 @@ same run, simulates the model with them, and compares its conversion gain at
 pair's outputs. gm_rl, cout and c_feed come from the held pair's response
 with the filter and comparator load, t0, f_loop, q_loop and f_loop2 from the
 return ratio at the FBO to FBI join, and ratio from the boost that the loop
-gives over the held pair at 1 MHz. vov comes from a DC sweep of the held
-pair, and offset0 and offset_step from operating points at five codes. The
-core is characterised at the code that nulls its output, found by a search
-that follows the direction in which the code moves the output, so a circuit
-slip that reverses the trim still leaves every fit defined. The fitted
-parameters are given below.
+gives over the held pair at 1 MHz. r_sense and c_sense come from that load
+driven alone, with the sampler's admittance taken out, below 50 MHz. vov
+comes from a DC sweep of the held pair, and offset0 and offset_step from
+operating points at five codes. The core is characterised at the code that
+nulls its output, found by a search that follows the direction in which the
+code moves the output, so a circuit slip that reverses the trim still leaves
+every fit defined. The model is then simulated with the 250 fF sampler alone
+on each output. The fitted parameters are given below, and the model's
+defaults are the tt column.
 
 =============================================== ========== ========== ========== =========
 Parameter                                       tt         ss_cold    ff_hot     Unit
@@ -468,6 +475,8 @@ vocm, output common mode                        1.450      1.327      1.575     
 offset0, output offset at code 0                207.1      270.8      151.5      mV
 offset_step, output offset per code             -6.40      -8.10      -4.92      mV
 idd, supply current                             737        680        805        uA
+r_sense, cal_filter resistor a side             13.67      14.89      12.40      kOhm
+c_sense, cal_filter and comparator input a side 706.5      783.8      634.0      fF
 =============================================== ========== ========== ========== =========
 
 The model and the transistors compare as follows at each corner.
@@ -477,14 +486,15 @@ Figure                                          tt         ss_cold    ff_hot
 =============================================== ========== ========== ==========
 Conversion gain at 10 MHz, transistors, dB      16.693     18.573     14.676
 Conversion gain at 10 MHz, model, dB            16.695     18.579     14.674
-Gain error, dB (limit 0.5)                      0.002      0.006      0.003
+Gain error, dB (limit 0.5)                      0.003      0.007      0.002
 -3 dB bandwidth, transistors, MHz               149.2      133.3      162.0
--3 dB bandwidth, model, MHz                     147.8      135.9      157.1
+-3 dB bandwidth, model, MHz                     148.0      136.1      157.2
 Boost, transistors / model, dB                  4.207      4.232      4.112
                                                 / 4.208    / 4.233    / 4.113
 HD3 at 200 mVpp and 10 MHz, model, dBc          -59.1      -60.0      -57.5
 Worst error of the loop fit below crossover, %  0.74       0.60       1.01
 Worst error of the held-pair fit, %             0.80       0.82       0.75
+Worst error of the sense-load fit, %            0.39       0.52       0.27
 Worst residual of the linear offset fit, mV     5.9        8.7        3.9
 =============================================== ========== ========== ==========
 
@@ -589,20 +599,24 @@ passes. bias_mirror, rdac6, cal_filter and strongarm are not drawn yet.
 =======
 
 Every figure of this datasheet comes from the runs below, made with
-signoff 1.6c on 2026-12-24.
+signoff 1.6c.
 
-=============================================== =========== ===================================
-Run                                             Commit      Last line
-=============================================== =========== ===================================
-``signoff run signoff/rusty_splitter.toml``     393ee45     SIGNOFF PASS rusty_splitter
-``signoff run signoff/balun_core.toml``         a8e7922     SIGNOFF PASS balun_core
-``signoff sim ... ac --schematic``, ``drift``   393ee45     printed figures
-``make tone-levels``                            3496804     printed table
-``make plots`` on the first run                 393ee45     the four plots of this datasheet
-=============================================== =========== ===================================
+=============================================== =========== ========== ==================================
+Run                                             Commit      Date       Last line
+=============================================== =========== ========== ==================================
+``signoff run signoff/rusty_splitter.toml``     91bab70     2026-12-25 SIGNOFF PASS rusty_splitter
+``signoff run signoff/balun_core.toml``         91bab70     2026-12-25 SIGNOFF PASS balun_core
+``signoff sim ... ac --schematic``, ``drift``   393ee45     2026-12-24 printed figures
+``make tone-levels``                            3496804     2026-12-24 printed table
+``make plots`` on a sign-off run                393ee45     2026-12-24 the four plots of this datasheet
+=============================================== =========== ========== ==================================
 
 The figures were read from each run's printed log and its spec/values.csv.
-The plots of sections 5 and 6 rerun the ac and loop decks of the first run
-with their curves written out, and read its cal waveform and values.
-balun_core, and everything that the make tone-levels run simulates, is the
-same at the three commits.
+The plots of sections 5 and 6 rerun the ac and loop decks of the sign-off
+run of commit 393ee45 with their curves written out, and read its cal
+waveform and values. balun_core, and everything that the make tone-levels
+run simulates, is the same at the three commits. Between commits 393ee45
+and 91bab70 only the model and its bench changed among the circuits,
+layout script and sign-off benches, and the sign-off runs of the two
+commits give the same figures, at the precision of this datasheet, on every
+row that does not come from the model.

@@ -198,6 +198,13 @@ belongs to the logic bench around the model and is entered with it.
        914d7d8) gives all 12 codes and flags with failures 0, and the logic
        fault comp_clk_with_code is caught by the logic_bench row in the
        same run (failures 75 in a patched copy run with ``signoff sim``).
+   * - D6
+     - With the sampler alone on its outputs, the model gained 0.52 and
+       0.66 dB over the transistors at tt and ss_cold, lacking
+       cal_filter's load.
+     - moderate
+     - Fitted r_sense and c_sense on each output.
+     - Sign-off run, commit 91bab70: 0.003 to 0.007 dB.
 
 4 Findings on the second release
 ================================

@@ -29,8 +29,8 @@ filters quiet the replica chain and the follower bias.
 ## Results
 
 The table below gives each row of the specification from the sign-off run
-`signoff run signoff/rusty_splitter.toml` (signoff 1.6c) of 2026-12-24 at
-commit 393ee45, which ends SIGNOFF PASS. balun_core is simulated from its
+`signoff run signoff/rusty_splitter.toml` (signoff 1.6c) of 2026-12-25 at
+commit 91bab70, which ends SIGNOFF PASS. balun_core is simulated from its
 layout: Magic extracts layout/balun_core.tcl's drawing with its wiring
 capacitance, and every bench that holds the core includes that netlist. The
 blocks not yet drawn (bias_mirror, rdac6, cal_filter, strongarm and the
@@ -53,7 +53,7 @@ corner, and the worst sample is given.
 | Whole circuit, gain of a 10 MHz tone (system), dB | 12 min | 16.68 | 18.56 | 14.67 | extracted core | met |
 | Supply power after calibration (system), mW | 2 max at tt | 1.40 | | | extracted core | met |
 | Input-referred noise at 1 MHz (noise, stretch), nV/rtHz | 8 max | 30.1 | 27.7 | 32.6 | extracted core | missed |
-| Model against transistors, gain at 10 MHz (model), dB | 0.5 max | 0.002 | 0.006 | 0.003 | model, extracted core | met |
+| Model against transistors, gain at 10 MHz (model), dB | 0.5 max | 0.003 | 0.007 | 0.002 | model, extracted core | met |
 | HD3 at 200 mVpp, 10 MHz (model, stretch), dBc | -50 max | -59.1 | -60.0 | -57.5 | model | met |
 | Logic bench around the model (logic), failures | 0 max | 0 | | | model and RTL | met |
 | Unknown outputs after reset in Icarus (reset) | 0 max | 0 | | | RTL | met |
@@ -84,10 +84,12 @@ times sar_cal at its own slow (ss, -40 C, 1.60 V) and fast (ff, 100 C,
 offset against supply and temperature, the distortion at larger levels, the
 requirements on VREFH and VREFL, the model's fitted parameters, the logic
 cases and the calibration timing, with plots drawn by
-doc/plots/plot_datasheet.py from the same run. The four planted faults are
-caught in that run and in the core's own: short_feedback_load by the boost
-row, swapped_string_references by the trim step row, comp_clk_with_code by
-the logic bench, and pair_drain_on_other_output by LVS.
+doc/plots/plot_datasheet.py from the sign-off run of commit 393ee45, whose
+figures match this run's, at the precision given here, on every row but the
+model's. The four planted faults are caught in this run and in the core's
+own: short_feedback_load by the boost row, swapped_string_references by the
+trim step row, comp_clk_with_code by the logic bench, and
+pair_drain_on_other_output by LVS.
 
 signoff/pending lists every row and part not met or not built, with its
 reason: the noise row and the own HD2 row, both stretch rows, and the
@@ -111,10 +113,9 @@ the reference device between the two tail copies, the resistor groups
 interleaved with dummies, and guard rings round each group. The filter
 resistors lie in two bands, one over an n-well on VDD, and the MIM
 capacitors sit over devices. The run `signoff run signoff/balun_core.toml`
-(signoff 1.6c, 2026-12-24, commit a8e7922, the same core as commit
-393ee45) ends SIGNOFF PASS: DRC in KLayout and Magic, LVS, extraction, and
-core_gain of 17.20, 19.22 and 15.06 dB at tt, ss_cold and ff_hot on the
-extraction; its planted layout fault is caught by LVS. The core's area is
+(signoff 1.6c, 2026-12-25, commit 91bab70) ends SIGNOFF PASS: DRC in
+KLayout and Magic, LVS, extraction, and core_gain of 17.20, 19.22 and
+15.06 dB at tt, ss_cold and ff_hot on the extraction; its planted layout fault is caught by LVS. The core's area is
 16196 um^2 (balun_core.area_um2) and its extracted wiring capacitance
 1543 fF (balun_core.wiring_fF), of which FBI carries 7.6 fF.
 
