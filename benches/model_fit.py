@@ -185,6 +185,15 @@ def output_resistance(frequency, injected, load_admittance, top=1e6):
     return 1 / float(np.mean(core.real))
 
 
+def real_least_squares(columns, target):
+    """Real coefficients x of sum(x_k column_k) = target, where the columns
+    and the target are complex: real and imaginary parts are fitted together."""
+    matrix = np.vstack([np.concatenate([column.real, column.imag]) for column in columns]).T
+    target = np.broadcast_to(target, columns[0].shape).astype(complex)
+    solution, *_ = np.linalg.lstsq(matrix, np.concatenate([target.real, target.imag]), rcond=None)
+    return solution
+
+
 def sense_admittance(frequency, r_sense, c_sense):
     s = 2j * math.pi * np.asarray(frequency)
     return s * c_sense / (1 + s * r_sense * c_sense)
@@ -205,11 +214,7 @@ def fit_sense(frequency, admittance, top=50e6):
     if not np.all(np.isfinite(measured)) or np.any(measured == 0):
         raise FitError("the load admittance is zero or not finite")
     s = 2j * math.pi * frequency[band]
-    columns = [s / measured, -s]
-    matrix = np.vstack([np.concatenate([column.real, column.imag]) for column in columns]).T
-    target = np.ones(measured.size)
-    solution, *_ = np.linalg.lstsq(matrix, np.concatenate([target, 0 * target]), rcond=None)
-    c_sense, time_constant = solution
+    c_sense, time_constant = real_least_squares([s / measured, -s], 1)
     if c_sense <= 0 or time_constant <= 0:
         raise FitError(f"the load fits no series RC (c {c_sense:.3g} F, tau {time_constant:.3g} s)")
     r_sense = time_constant / c_sense
@@ -238,10 +243,7 @@ def fit_held(frequency, held, load_admittance, rl, top=200e6):
     s = 2j * math.pi * frequency[band]
     measured = held[band]
     target = 1 + rl * load_admittance[band]
-    columns = [1 / measured, -s / measured, -s * rl]
-    matrix = np.vstack([np.concatenate([column.real, column.imag]) for column in columns]).T
-    solution, *_ = np.linalg.lstsq(matrix, np.concatenate([target.real, target.imag]), rcond=None)
-    gm_rl, feed, cout = solution
+    gm_rl, feed, cout = real_least_squares([1 / measured, -s / measured, -s * rl], target)
     if gm_rl <= 0:
         raise FitError("held fit gives a gain of no sign or the wrong sign")
     c_feed = feed / rl

@@ -175,13 +175,9 @@ def test_output_resistance_takes_the_load_out():
     assert close(fit.output_resistance(FREQUENCY, injected, load_admittance(FREQUENCY)), 2700, 1e-3)
 
 
-def series_rc(frequency, resistance, capacitance):
-    omega = 2j * math.pi * frequency
-    return 1 / (resistance + 1 / (omega * capacitance))
-
-
 def test_sense_fit_recovers_the_series_rc():
-    r_sense, c_sense, worst = fit.fit_sense(FREQUENCY, series_rc(FREQUENCY, 13.7e3, 0.7e-12))
+    admittance = load_admittance(FREQUENCY, 13.7e3, 0.7e-12, shunt=0)
+    r_sense, c_sense, worst = fit.fit_sense(FREQUENCY, admittance)
     assert close(r_sense, 13.7e3, 1e-6)
     assert close(c_sense, 0.7e-12, 1e-6)
     assert worst < 1e-9
@@ -189,14 +185,14 @@ def test_sense_fit_recovers_the_series_rc():
 
 def test_sense_fit_tells_the_resistor_from_the_capacitor():
     # both loads have the same time constant, 9.6 ns
-    high_r = fit.fit_sense(FREQUENCY, series_rc(FREQUENCY, 27.4e3, 0.35e-12))
-    high_c = fit.fit_sense(FREQUENCY, series_rc(FREQUENCY, 13.7e3, 0.7e-12))
+    high_r = fit.fit_sense(FREQUENCY, load_admittance(FREQUENCY, 27.4e3, 0.35e-12, shunt=0))
+    high_c = fit.fit_sense(FREQUENCY, load_admittance(FREQUENCY, 13.7e3, 0.7e-12, shunt=0))
     assert close(high_r[0], 27.4e3, 1e-6) and close(high_r[1], 0.35e-12, 1e-6)
     assert close(high_c[0], 13.7e3, 1e-6) and close(high_c[1], 0.7e-12, 1e-6)
 
 
 def test_sense_fit_ignores_a_small_shunt_above_its_band():
-    admittance = series_rc(FREQUENCY, 13.7e3, 0.7e-12) + 2j * math.pi * FREQUENCY * 1.2e-15
+    admittance = load_admittance(FREQUENCY, 13.7e3, 0.7e-12, shunt=1.2e-15)
     r_sense, c_sense, worst = fit.fit_sense(FREQUENCY, admittance)
     assert close(r_sense, 13.7e3, 5e-3) and close(c_sense, 0.7e-12, 5e-3)
     assert worst < 0.01
@@ -204,16 +200,16 @@ def test_sense_fit_ignores_a_small_shunt_above_its_band():
 
 def test_sense_admittance_matches_the_fit_form():
     value = fit.sense_admittance(np.array([10e6]), 13.7e3, 0.7e-12)
-    assert value[0] == pytest.approx(series_rc(10e6, 13.7e3, 0.7e-12), rel=1e-12)
+    assert value[0] == pytest.approx(load_admittance(10e6, 13.7e3, 0.7e-12, shunt=0), rel=1e-12)
 
 
 def test_sense_fit_refuses_an_inverted_load():
     with pytest.raises(FitError):
-        fit.fit_sense(FREQUENCY, -series_rc(FREQUENCY, 13.7e3, 0.7e-12))
+        fit.fit_sense(FREQUENCY, -load_admittance(FREQUENCY, 13.7e3, 0.7e-12, shunt=0))
 
 
 def test_sense_fit_refuses_a_garbled_point():
-    admittance = series_rc(FREQUENCY, 13.7e3, 0.7e-12)
+    admittance = load_admittance(FREQUENCY, 13.7e3, 0.7e-12, shunt=0)
     admittance[10] = np.nan
     with pytest.raises(FitError):
         fit.fit_sense(FREQUENCY, admittance)
@@ -221,7 +217,7 @@ def test_sense_fit_refuses_a_garbled_point():
 
 def test_sense_fit_needs_points_below_its_top():
     with pytest.raises(FitError):
-        fit.fit_sense(FREQUENCY, series_rc(FREQUENCY, 13.7e3, 0.7e-12), top=5e4)
+        fit.fit_sense(FREQUENCY, load_admittance(FREQUENCY, 13.7e3, 0.7e-12, shunt=0), top=5e4)
 
 
 @pytest.mark.parametrize("c_feed", [0.0, 280e-15])
