@@ -115,9 +115,10 @@ resistors lie in two bands, one over an n-well on VDD, and the MIM
 capacitors sit over devices. The run `signoff run signoff/balun_core.toml`
 (signoff 1.6c, 2026-12-25, commit 91bab70) ends SIGNOFF PASS: DRC in
 KLayout and Magic, LVS, extraction, and core_gain of 17.20, 19.22 and
-15.06 dB at tt, ss_cold and ff_hot on the extraction; its planted layout fault is caught by LVS. The core's area is
-16196 um^2 (balun_core.area_um2) and its extracted wiring capacitance
-1543 fF (balun_core.wiring_fF), of which FBI carries 7.6 fF.
+15.06 dB at tt, ss_cold and ff_hot on the extraction; its planted layout
+fault is caught by LVS. The core's area is 16196 um^2 (balun_core.area_um2)
+and its extracted wiring capacitance 1543 fF (balun_core.wiring_fF), of
+which FBI carries 7.6 fF.
 
 ## Set-up and use
 
