@@ -32,7 +32,9 @@ output (cal_filter) with a StrongARM comparator (strongarm) while the input
 rests at its common mode, and sets the code by successive approximation.
 Once CAL_DONE is high, low-pass filters quiet the replica's output and the
 SRC follower's bias. A cascode mirror (bias_mirror) makes every bias from
-one bench current, and with no bench current the macro draws under 1 uA.
+one bench current. A macro powered up with no bench current draws under
+1 uA, but once the bench current is removed from a running macro the
+current falls only slowly.
 main_pair, fb_replica and fb_amp form balun_core, which is drawn and
 extracted.
 
@@ -266,6 +268,16 @@ after that. The calibration in that run ends at the same codes as from a
 settled start (31, 32 and 30 at tt, ss_cold and ff_hot), with 3.8, 4.4 and
 1.2 mV of offset.
 
+The same holds after any interruption of IBIAS or VDD: CAL_EN must fall and
+rise again at least 1 us after IBIAS flows once more, and the output is not
+used before that calibration ends. While CAL_DONE is high the RP and VBP
+filters are closed, and an interruption leaves them at a wrong level. If
+IBIAS returns with CAL_DONE still high, the offset stays far outside its
+limit until the filters recover. A new rise of CAL_EN restarts the search
+and drops CAL_DONE (section 5.1), so the bypass switches short the filters
+again while the core is trimmed. No bench of the project interrupts IBIAS or
+VDD; the startup bench covers the first power-up alone.
+
 5.3 Offset before and after calibration
 ---------------------------------------
 
@@ -299,8 +311,11 @@ resistors at the pair's current, and it moves with VDD. It is 1.45 V at tt,
 1.33 V at ss_cold and 1.57 V at ff_hot on the extracted core (ac bench). The
 supply power after calibration is 1.40 mW at tt (system bench). The figure is
 the macro's own VDD. sar_cal and the kit buffers that drive the code run
-from a separate logic supply in that bench and are not included. With IBIAS
-at zero the macro draws 0.03 to 0.54 uA (idle bench).
+from a separate logic supply in that bench and are not included. Powered up
+with IBIAS at zero, the macro draws 0.03 to 0.54 uA (idle bench, read 1.5 to
+2 s after the supply ramp). The figure holds only for that case: when IBIAS
+is removed from a running macro, VBN and VBP discharge by leakage alone, and
+the current falls only slowly.
 
 The supply reaches the output mostly through the feedback output. The tail
 reference holds it at the reference midpoint, and the replica of the two

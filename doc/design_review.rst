@@ -205,6 +205,13 @@ belongs to the logic bench around the model and is entered with it.
      - moderate
      - Fitted r_sense and c_sense on each output.
      - Sign-off run, commit 91bab70: 0.003 to 0.007 dB.
+   * - D7
+     - IBIAS restored with CAL_DONE high left the closed filters wrong and
+       the offset far outside its limit; the idle current holds only from
+       power-up.
+     - moderate
+     - Datasheet sections 5.2 and 7 say so.
+     - No bench; documents only.
 
 4 Findings on the second release
 ================================
