@@ -210,7 +210,7 @@ belongs to the logic bench around the model and is entered with it.
        the offset far outside its limit; the idle current holds only from
        power-up.
      - moderate
-     - Datasheet sections 5.2 and 7 say so.
+     - Datasheet sections 1, 5.2 and 7 say so.
      - No bench; documents only.
 
 4 Findings on the second release
